@@ -1,20 +1,21 @@
 * ----------------------------------------------------------------------------
 * harness.sp  bench drive of the URBOS pins
 * ----------------------------------------------------------------------------
-* The deck defines vin_source (the ideal input) and clk_source (the ideal
-* clock), and may set code before this file is included.
+* The deck defines vsupply, vin_source and clk_source (the ideal supply,
+* input and clock) and the trim code, before or after this file.
 
 * supply
-Vsupply vsupply 0 {vdd}
 Rvdd    vsupply vdd 1
 Rvss    vss 0 1
 Cpins   vdd vss 100p
 
 * references
-Vcm_source  vcm_source  0 0.9
+* They and the trim levels follow the ideal supply, so they ramp with it in
+* the start-up and stress benches and hold 0.9 V and 0.5 V everywhere else.
+Ecm_source  vcm_source  0 vsupply 0 {0.9 / vdd}
 Rcm         vcm_source  vcm 50
 Ccm         vcm 0 10p
-Vicm_source vicm_source 0 0.5
+Eicm_source vicm_source 0 vsupply 0 {0.5 / vdd}
 Ricm        vicm_source vicm 50
 Cicm        vicm 0 10p
 
@@ -23,13 +24,13 @@ Rin     vin_source vin 200
 Rclk    clk_source clk 50
 Ibias   0 ibias 20u
 
-* trim word, offset binary
-Vtrim5 trim5_source 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-Vtrim4 trim4_source 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-Vtrim3 trim3_source 0 {vdd * (floor(code / 8)  - 2 * floor(code / 16))}
-Vtrim2 trim2_source 0 {vdd * (floor(code / 4)  - 2 * floor(code / 8))}
-Vtrim1 trim1_source 0 {vdd * (floor(code / 2)  - 2 * floor(code / 4))}
-Vtrim0 trim0_source 0 {vdd * (code - 2 * floor(code / 2))}
+* trim word, offset binary, at supply level
+Etrim5 trim5_source 0 vsupply 0 {floor(code / 32) - 2 * floor(code / 64)}
+Etrim4 trim4_source 0 vsupply 0 {floor(code / 16) - 2 * floor(code / 32)}
+Etrim3 trim3_source 0 vsupply 0 {floor(code / 8)  - 2 * floor(code / 16)}
+Etrim2 trim2_source 0 vsupply 0 {floor(code / 4)  - 2 * floor(code / 8)}
+Etrim1 trim1_source 0 vsupply 0 {floor(code / 2)  - 2 * floor(code / 4)}
+Etrim0 trim0_source 0 vsupply 0 {code - 2 * floor(code / 2)}
 Rtrim5 trim5_source trim5 1k
 Rtrim4 trim4_source trim4 1k
 Rtrim3 trim3_source trim3 1k

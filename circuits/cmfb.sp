@@ -2,18 +2,18 @@
 * cmfb.sp  switched-capacitor common-mode feedback
 * ----------------------------------------------------------------------------
 * The switches are lvt transmission gates, not boosted gates: they move only
-* 50 fF, and an lvt gate stays under 11 kohm from 0.3 to 1.5 V at ss_cold,
+* 100 fF, and an lvt gate stays under 11 kohm from 0.3 to 1.5 V at ss_cold,
 * where a standard gate opens to 314 kohm at 0.9 V.
 
 .subckt cmfb outp outn vcm vbcm cmc phi1 phi1b phi2 phi2b vdd vss
 
 * sense capacitors
-XCSP outp cmc sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 50 fF, half the 100 fF budget, output load 2x50 fF in phi2
-XCSN outn cmc sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 50 fF, matches XCSP
+XCSP outp cmc sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92  $ 100 fF, the whole budget, a third of an output CM move reaches cmc
+XCSN outn cmc sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92  $ 100 fF, matches XCSP
 
 * refresh capacitors
-XCRP rpt rpb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ equal to sense, settles the CM error in a few periods
-XCRN rnt rnb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ equal to sense
+XCRP rpt rpb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92  $ equal to sense, output load 2x100 fF in phi2
+XCRN rnt rnb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92  $ equal to sense
 
 * phi1: refresh capacitors to vcm and vbcm
 XN1P rpt phi1 vcm  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt gate, 10.4 kohm worst at ss_cold

@@ -31,16 +31,23 @@ XCHN3 xn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03                        
 XCHN4 xn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03                                          $ 250 fF unit
 
 * early switches and dummies
-XSEP  xp phi1e  vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 390 ohm at ss_cold, X settles with 0.94 ns
-XDEP  xp phi1eb xp   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ half of XSEP cancels its injection
-XSEN  xn phi1e  vicm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ matches XSEP
-XDEN  xn phi1eb xn   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ half of XSEN
+XSEP  xp phi1e  vicm vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58     $ 106 ohm at ss_hot, X+ within 5 mV at the 43 uA sampling peak
+XDEP  xp phi1eb xp   vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58      $ half of XSEP cancels its injection
+XSEN  xn phi1e  vicm vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58     $ matches XSEP
+XDEN  xn phi1eb xn   vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58      $ half of XSEN
 
 * bottom-plate short
-XBSH  bp_p gsh phi2 phi2b vdd vss bootstrap_switch
-XSSH  bp_n gsh bp_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 230 ohm at 1.3 V, ss_cold, budget 500
+* The plates float in hold and set the OTA's input common mode, so the gate
+* is boosted from vicm, a driven node, and never from a plate. From vicm a
+* full boost keeps the gate within 1.98 V of a 0.5 V plate at ff_cold. The
+* pfet carries the top of the plate range, where the nfet opens.
+XBSH  vicm gsh phi2 phi2b vdd vss bootstrap_switch
+XSSH  bp_n gsh bp_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ with XSSHP 428 ohm worst over 0.5 to 1.3 V, slow corners, budget 500
+XSSHP bp_n phi2b bp_p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ gate at vss in hold, carries 1.1 to 1.3 V with a third of an lvt's channel charge
 
 * output reset
-XBRS  outp grs phi1 phi1b vdd vss bootstrap_switch
-XSRS  outn grs outp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ 90 ohm at 1.3 V, ss_cold, aim 150
+* Boosted from vicm and not from an output, so the booster's turn-off draws
+* no charge from outp after phi1e.
+XBRS  vicm grs phi1 phi1b vdd vss bootstrap_switch
+XSRS  outn grs outp vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58       $ 98 ohm at 0.9 V, ss_cold, aim 150
 .ends

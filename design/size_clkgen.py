@@ -18,10 +18,18 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SLOW = ("ss_hot", "ss_cold")
 VDD = {"tt": 1.80, "ss_hot": 1.71, "ss_cold": 1.71, "ff_cold": 1.89}
 
-LOAD_FF = {"phi1": 250, "phi1b": 250, "phi1e": 60, "phi1eb": 30,
-           "phi2": 150, "phi2b": 150}
+# Loads are the charge per edge over vdd in the whole circuit with the wire
+# estimates of urbos_sha.sp, largest over the corners, rounded up.
+LOAD_FF = {"phi1": 110, "phi1b": 191, "phi1e": 61, "phi1eb": 43,
+           "phi2": 39, "phi2b": 83}
 EDGE_PS = 150            # 10-90 % target, 50 ps below the 200 ps budget for wiring
-GAP_PS = 850             # corner mean, keeps ff_cold above 0.6 ns
+
+# The boosted gates and the phi2b pfet of the bottom-plate short turn on and
+# off later than the clkgen edges, so the gaps at the switch gates are shorter than
+# these estimates. The whole circuit measured gap12 0.47 ns at ff_cold and
+# 1.00 ns at ss_cold, gap21 0.47 ns and 1.16 ns, worse input end each.
+GAP12_PS = 1070          # corner mean, 0.4 ns at the gates at ff_cold
+GAP21_PS = 930           # corner mean, 0.4 ns at the gates at ff_cold, 1.2 ns at ss_cold
 LEAD_PS = 850            # corner mean, keeps ff_cold near 0.6 ns
 
 # ----------------------------------------------------------------------------
@@ -34,13 +42,18 @@ FANOUT = 4                  # taper of driver, pre-driver and splitter
 NAND_SIZE = 1               # latch gates see only a few fF
 INPUT_SIZE = 2              # input buffer, keeps the clk pin load near 5 fF
 DELAY_SIZE = 1              # delay-element inverters, the MOS cap sets the delay
+# n1d holds the top gate of the p1d NAND, whose channel rises with p1d, so a
+# unit driver let n1d ride 0.13 V above vdd at ff_cold.
+HOLD_SIZE = 4
 SPLIT_NAND_SIZE = 2         # NANDs that drive a splitter and its pass gate
 WIRE_FF = 3                 # wiring on every internal node
 CAP_LENGTH = 2.0            # MOS load cap, longest table length
 CAP_EFFECTIVE = 1.0         # gate cap over the 0 to vdd/2 swing per saturated table value
 CAP_MIN_W = 0.42
 
-TRANSITION_PER_TAU = 2.2    # 10-90 % edge of a single RC pole, on the safe side
+# 10-90 % edge per RC time constant, fitted to the whole circuit at ss_cold,
+# where phi1 measured 56 ps against 77 ps from a single pole (2.2)
+TRANSITION_PER_TAU = 1.6
 TG_RATIO = 1.0              # splitter pass gate against its inverter twin
 
 # Offsets of the clkgen testbench against this estimate at tt. The table's
@@ -113,6 +126,8 @@ def taper(size):
     return max(1, round(size / FANOUT))
 
 
+# Each phase is sized for its own load at the same edge and fanout, so the
+# true and complement phases keep equal delay and cross together.
 def sizes():
     chain = {}
     for name in LOAD_FF:
@@ -186,13 +201,15 @@ def main():
     for name, stages in chain.items():
         log(f"{name:7s} load {LOAD_FF[name]:3d} fF  driver {stages['big']:2d}  "
             f"pre-driver {stages['mid']:2d}  splitter {stages['split']}")
-    for corner in SLOW:
-        for name in ("phi1", "phi2"):
+    log(f"{'edge, ps':8s} " + " ".join(f"{name:>6s}" for name in chain))
+    for corner in ("ss_cold", "ss_hot", "ff_cold"):
+        edges = []
+        for name in chain:
             big = chain[name]["big"]
             load = LOAD_FF[name] + drain_ff(big)
-            edge = max(TRANSITION_PER_TAU * resistance_ohm(corner, big, column) * load * 1e-3
-                       for column in ("rise_ps", "fall_ps"))
-            log(f"{corner:8s} {name} edge estimate {edge:5.0f} ps")
+            edges.append(max(TRANSITION_PER_TAU * resistance_ohm(corner, big, column) * load * 1e-3
+                             for column in ("rise_ps", "fall_ps")))
+        log(f"{corner:8s} " + " ".join(f"{edge:6.0f}" for edge in edges))
 
     nand_load = gate_ff("tt", 1) + drain_ff(2) + WIRE_FF
 
@@ -214,8 +231,8 @@ def main():
     def mean(function, cap):
         return sum(function(corner, cap) for corner in CORNERS) / len(CORNERS)
 
-    gap12_cap = solve_cap(GAP_PS, lambda cap: mean(gap12_at, cap))
-    gap21_cap = solve_cap(GAP_PS, lambda cap: mean(gap21_at, cap))
+    gap12_cap = solve_cap(GAP12_PS, lambda cap: mean(gap12_at, cap))
+    gap21_cap = solve_cap(GAP21_PS, lambda cap: mean(gap21_at, cap))
     lead_cap = solve_cap(LEAD_PS, lambda cap: mean(lead_at, cap))
     widths = {name: cap_width(cap) for name, cap in
               (("gap12", gap12_cap), ("gap21", gap21_cap), ("lead", lead_cap))}
@@ -232,9 +249,9 @@ def main():
     def line(pattern, width):
         print(f"clkgen.{pattern} w={gmid.round_to(width, GRID):g} l={LENGTH:g}")
 
-    def inverter(prefix, size):
-        line(f"{prefix}N*", UNIT_N * size)
-        line(f"{prefix}P*", UNIT_P * size)
+    def inverter(prefix, size, suffix="*"):
+        line(f"{prefix}N{suffix}", UNIT_N * size)
+        line(f"{prefix}P{suffix}", UNIT_P * size)
 
     def gate(prefix, size):
         line(f"{prefix}N*", UNIT_N * size * TG_RATIO)
@@ -247,12 +264,14 @@ def main():
     line("XHP*", UNIT_P * SPLIT_NAND_SIZE)
     inverter("XG", NAND_SIZE)
     inverter("XDG", DELAY_SIZE)
-    inverter("XDL", DELAY_SIZE)
-    for tag, name in (("A", "phi1"), ("B", "phi2")):
-        inverter(f"X{tag}S", chain[name]["split"])
-        gate(f"X{tag}T", chain[name]["split"])
-        inverter(f"X{tag}M", chain[name]["mid"])
-        inverter(f"X{tag}D", chain[name]["big"])
+    inverter("XDL", DELAY_SIZE, "[12]")
+    inverter("XDL", HOLD_SIZE, "3")
+    for tag, true, complement in (("A", "phi1", "phi1b"), ("B", "phi2", "phi2b")):
+        gate(f"X{tag}T", chain[true]["split"])
+        inverter(f"X{tag}S", chain[complement]["split"])
+        for index, name in ((1, true), (2, complement)):
+            inverter(f"X{tag}M", chain[name]["mid"], index)
+            inverter(f"X{tag}D", chain[name]["big"], index)
     inverter("XES", chain["phi1e"]["split"])
     gate("XET", chain["phi1eb"]["split"])
     for tag, name in (("E", "phi1e"), ("F", "phi1eb")):

@@ -6,7 +6,7 @@ import sys
 
 import gmid
 
-SENSE_CAP = 50e-15        # half the 100 fF budget, so phi2 loads each output with 100 fF
+SENSE_CAP = 100e-15       # the whole budget, to couple the output CM past the CM devices' gates on cmc
 PERIOD = 50e-9
 SETTLE_TAUS = 10          # refresh charge settles to 5e-5 within half a period
 

@@ -16,11 +16,13 @@ import gmid  # noqa: E402
 # ----------------------------------------------------------------------------
 RON_SPREAD_MAX = 12.0        # ohm, input switch over 0.15 to 1.65 V
 RON_SHORT_MAX = 500.0        # ohm, bottom-plate short over 0.5 to 1.3 V, ss_cold
+X_EXCURSION_MAX = 5e-3       # V, X+ from vicm at the sampling instant, ss_hot
+SAMPLING_PEAK = 42.7e-6      # A, Cs dVin/dt at the 9.0625 MHz full-scale peak
+BOT_DIP_MAX = 0.15           # V, bot below vss while the gate charges, ff_cold
+VDD_MAX = 1.89               # V, ff_cold
 RON_RESET_AIM = 150.0        # ohm, output reset over 0.5 to 1.3 V, ss_cold
-TAU_X_MAX = 1.0e-9           # s, X reset time constant, 23 ns of track is 23 tau
 BOOST_RATIO_MIN = 0.93       # Vgs / vdd of the boosted gate
 C_UNIT = 250e-15             # F, one MIM unit
-C_X_NODE = 2.4e-12           # F, Cs + Ch + Cx seen by the early switch
 MARGIN = 0.6                 # share of a budget spent in the first cut
 MARGIN_AIM = 2 / 3           # share of the reset aim, which is not a hard limit
 
@@ -30,8 +32,21 @@ MARGIN_AIM = 2 / 3           # share of the reset aim, which is not a hard limit
 # The tables hold saturated devices at VDS 0.9 V, so triode resistance comes
 # from the switch bench (swr.sp, nfet_01v8 at L 0.15, ss_cold), in ohm um.
 RON_W_INPUT_SPREAD = 220.0   # spread of Ron*W over 0.15 to 1.65 V, boosted gate
-RON_W_BOOSTED_HIGH = 918.0   # Ron*W at a 1.3 V node with a boosted gate
-RON_W_EARLY = 1564.0         # Ron*W with source at vicm 0.5 V and gate at vdd
+RON_W_RESET = 1763.0         # Ron*W at 0.9 V, gate boosted from vicm, ss_cold
+RON_W_EARLY = 1902.0         # Ron*W with source at vicm 0.5 V and gate at vdd, ss_hot
+# Short with its nfet gate boosted from vicm (0.5 V + 0.93 vdd) and its
+# pfet_01v8 (L 0.15) gate at vss: Ron*W in ohm um against the plate voltage,
+# nfet then pfet, at the slow corners (swr bench). A pfet_01v8_lvt needs
+# L 0.35 and draws about three times the channel charge from the floating
+# plates at the same resistance, which moved the X common mode by 105 mV.
+RON_W_SHORT = {
+    "ss_cold": {0.5: (829.0, 4.42e8), 0.9: (1763.0, 2.75e5), 1.0: (2826.0, 57422.0),
+                1.1: (7030.0, 19987.0), 1.2: (41920.0, 10894.0), 1.3: (661397.0, 7488.0)},
+    "ss_hot":  {0.5: (1181.0, 7.49e5), 0.9: (2228.0, 19006.0), 1.0: (3119.0, 12356.0),
+                1.1: (5374.0, 9051.0), 1.2: (14094.0, 7159.0), 1.3: (72709.0, 5962.0)},
+}
+SHORT_MARGIN = 0.9           # share of the short's budget, its plates settle in 0.2 ns
+W_SHORT_NFET = 8.0           # um, carries the bottom of the plate range
 C_GATE_EXTRA = 10e-15        # F, drain junctions of XMTG and XMCA on the gate node
 MIM_AREA_CAP = 2e-15         # F/um^2, cap_mim_m3_1
 MIM_EDGE = 0.15              # um, drawn-to-effective growth of each side
@@ -39,14 +54,14 @@ MIM_EDGE = 0.15              # um, drawn-to-effective growth of each side
 # Booster devices chosen in the stress and timing benches (stress.py, swr.sp).
 BOOSTER_FIXED = {
     "XMCH":  (2, 0.15),   # recharges top in about 1 ns
-    "XMBOT": (12, 0.15),  # with XCBH keeps bot above -70 mV at ff_cold
+    "XMBOT": (12, 0.15),  # with XCBH keeps bot above -0.15 V at ff_cold
     "XMTG":  (6, 0.15),   # gate settles to 1 mV within 1.5 ns of the edge
     "XMIN":  (8, 0.15),   # turn-on at 1.65 V input within 0.45 ns, ss_cold
     "XMPU":  (1, 0.15),   # must lose against XMTR while on
     "XMKI":  (1, 0.15),   # only starts XMTG
     "XMTR":  (1, 0.15),   # carries no current once on
-    "XMCA":  (4, 0.5),    # nfet_g5v0d10v5 at its minimum length
-    "XMPD":  (2, 0.15),   # turn-off within 0.45 ns at ss_cold
+    "XMCA":  (12, 0.5),   # nfet_g5v0d10v5 at its minimum length, fast turn-off
+    "XMPD":  (8, 0.15),   # gate collapses fast, so XMIN links its input to vss briefly
 }
 L_SWITCH = 0.15
 STEP = 2.0                   # um, width step of the switches
@@ -63,6 +78,16 @@ def up(value, step):
 def mim_side(capacitance):
     area = capacitance / MIM_AREA_CAP
     return gmid.round_to(math.sqrt(area) - MIM_EDGE, 0.005)
+
+
+def bot_hold(c_gate, ratio):
+    """Capacitor on bot that keeps its dip within BOT_DIP_MAX at turn-on,
+    rounded up to whole MIM units."""
+    charge = c_gate * ratio * VDD_MAX
+    hold = math.ceil(charge / BOT_DIP_MAX / C_UNIT) * C_UNIT
+    log(f"bot hold: {charge*1e15:.0f} fC into the gate node -> {hold*1e15:.0f} fF, "
+        f"dip {charge / hold * 1e3:.0f} mV")
+    return hold
 
 
 def main():
@@ -93,28 +118,37 @@ def main():
     log(f"boost cap: gate node {c_gate*1e15:.0f} fF ({w_gate:g} um at "
         f"{cgg*1e15:.2f} fF/um), ratio {BOOST_RATIO_MIN} -> {c_boost*1e15:.0f} fF, "
         f"w = l = {side_boost} um")
+    hold = bot_hold(c_gate, BOOST_RATIO_MIN)
     lines += [f"bootstrap_switch.XCB w={side_boost:g} l={side_boost:g}",
-              f"bootstrap_switch.XCBH w={side_boost:g} l={side_boost:g}"]
+              f"bootstrap_switch.XCBH w={mim_side(hold):g} l={mim_side(hold):g}"]
     for name, (width, length) in BOOSTER_FIXED.items():
-        lines.append(f"bootstrap_switch.{name} w={width} l={length}")
+        lines.append(f"booster.{name} w={width} l={length}")
 
     # early switches
-    r_early = TAU_X_MAX / C_X_NODE
+    r_early = X_EXCURSION_MAX / SAMPLING_PEAK
     w_early = up(RON_W_EARLY / r_early, STEP)
-    log(f"early switch: tau {TAU_X_MAX*1e9:.1f} ns on {C_X_NODE*1e12:.1f} pF -> "
-        f"{r_early:.0f} ohm, W {w_early} um ({RON_W_EARLY/w_early:.0f} ohm)")
+    log(f"early switch: {X_EXCURSION_MAX*1e3:.0f} mV at {SAMPLING_PEAK*1e6:.1f} uA -> "
+        f"{r_early:.0f} ohm, W {w_early} um ({RON_W_EARLY/w_early:.0f} ohm at ss_hot)")
     lines += [f"sh_core.XSEP w={w_early:g} l={L_SWITCH:g}",
               f"sh_core.XSEN w={w_early:g} l={L_SWITCH:g}",
               f"sh_core.XDEP w={w_early/2:g} l={L_SWITCH}",
               f"sh_core.XDEN w={w_early/2:g} l={L_SWITCH}"]
 
-    # boosted short and reset
-    w_short = up(RON_W_BOOSTED_HIGH / (MARGIN * RON_SHORT_MAX), STEP)
-    w_reset = up(RON_W_BOOSTED_HIGH / (MARGIN_AIM * RON_RESET_AIM), STEP)
-    log(f"bottom-plate short: W {w_short} um ({RON_W_BOOSTED_HIGH/w_short:.0f} ohm)")
-    log(f"output reset: W {w_reset} um ({RON_W_BOOSTED_HIGH/w_reset:.0f} ohm)")
-    lines += [f"sh_core.XSSH w={w_short:g} l={L_SWITCH:g}",
-              f"sh_core.XSRS w={w_reset:g} l={L_SWITCH:g}"]
+    # bottom-plate short, nfet and pfet in parallel
+    target = SHORT_MARGIN * RON_SHORT_MAX
+    points = [(corner, plate, nfet, pfet) for corner, table in RON_W_SHORT.items()
+              for plate, (nfet, pfet) in table.items()]
+    w_pfet = up(max(pfet * (1 / target - W_SHORT_NFET / nfet) for _, _, nfet, pfet in points), STEP)
+    worst = max(1 / (W_SHORT_NFET / nfet + w_pfet / pfet) for _, _, nfet, pfet in points)
+    log(f"bottom-plate short: nfet {W_SHORT_NFET:g} um, pfet {w_pfet:g} um, "
+        f"worst {worst:.0f} ohm over 0.5 to 1.3 V at the slow corners (aim {target:.0f})")
+    lines += [f"sh_core.XSSH w={W_SHORT_NFET:g} l={L_SWITCH:g}",
+              f"sh_core.XSSHP w={w_pfet:g} l={L_SWITCH:g}"]
+
+    # output reset
+    w_reset = up(RON_W_RESET / (MARGIN_AIM * RON_RESET_AIM), STEP)
+    log(f"output reset: W {w_reset} um ({RON_W_RESET/w_reset:.0f} ohm at 0.9 V, ss_cold)")
+    lines.append(f"sh_core.XSRS w={w_reset:g} l={L_SWITCH:g}")
 
     print("\n".join(lines))
 

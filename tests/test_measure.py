@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from urbos import measure, rawfile
+from urbos import measure, rawfile, trim
 
 PERIOD = 50e-9
 VDD = 1.8
@@ -181,3 +181,83 @@ def test_raw_file_missing_trace(tmp_path):
     subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=tmp_path, check=True, capture_output=True)
     with pytest.raises(rawfile.RawFileError, match="lacks"):
         rawfile.read(tmp_path / "ramp.raw", ["v(nothing)"])
+
+
+# ----------------------------------------------------------------------------
+# Settling against a long hold
+# ----------------------------------------------------------------------------
+def settling_record(tau=4e-9, target=0.8, later_shift=0.0):
+    """Holds of 25 ns with one 1 us hold; each settles exponentially to target."""
+    starts = [25e-9, 75e-9, 125e-9, 1175e-9, 1225e-9]
+    ends = [50e-9, 100e-9, 1150e-9, 1200e-9, 1250e-9]
+    targets = [-target, -target, target, target, target + later_shift]
+    time = np.arange(0, 1260e-9, 0.02e-9)
+    held = np.zeros_like(time)
+    for start, end, value in zip(starts, ends, targets):
+        inside = (time >= start) & (time <= end)
+        held[inside] = value * (1 - np.exp(-(time[inside] - start) / tau))
+    return time, held, np.array(list(zip(starts, ends)))
+
+
+def test_settling_error_of_known_exponential():
+    time, held, windows = settling_record()
+    (error, memory), = measure.settling_errors(time, held, windows, PERIOD)
+    expected = -0.8 * np.exp(-(25e-9 - 0.2e-9) / 4e-9)
+    assert error == pytest.approx(expected, rel=1e-3)
+    assert memory == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settling_memory_against_a_later_sample():
+    time, held, windows = settling_record(later_shift=1e-3)
+    (_, memory), = measure.settling_errors(time, held, windows, PERIOD)
+    assert memory == pytest.approx(-1e-3 * (1 - np.exp(-(25e-9 - 0.2e-9) / 4e-9)), rel=1e-3)
+
+
+def test_settling_needs_a_long_hold():
+    time, held, windows = settling_record()
+    ordinary = windows[[0, 1, 3, 4]]
+    with pytest.raises(measure.MeasurementError, match="long hold"):
+        measure.settling_errors(time, held, ordinary, PERIOD)
+
+
+def test_settling_needs_holds_after_the_long_one():
+    time, held, windows = settling_record()
+    with pytest.raises(measure.MeasurementError, match="followed"):
+        measure.settling_errors(time, held, windows[:4], PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# Trim procedure
+# ----------------------------------------------------------------------------
+def test_trim_code_from_a_known_line():
+    # 0.75 mV a code, zero offset at code 37.4
+    code, exact = trim.interpolate_code((16 - 37.4) * 0.75e-3, (48 - 37.4) * 0.75e-3)
+    assert exact == pytest.approx(37.4)
+    assert code == 37
+    assert trim.headroom(code) == 26
+
+
+def test_trim_code_with_the_sign_reversed():
+    code, exact = trim.interpolate_code((37.4 - 16) * 0.75e-3, (37.4 - 48) * 0.75e-3)
+    assert code == 37
+
+
+def test_trim_code_is_clamped_to_the_word():
+    code, _ = trim.interpolate_code(40e-3, 60e-3)
+    assert code == 0 and trim.headroom(code) == 0
+    code, _ = trim.interpolate_code(-60e-3, -40e-3)
+    assert code == 63 and trim.headroom(code) == 0
+
+
+def test_trim_without_effect_fails():
+    with pytest.raises(trim.TrimError, match="no effect"):
+        trim.interpolate_code(5e-3, 5e-3)
+    with pytest.raises(trim.TrimError, match="finite"):
+        trim.interpolate_code(float("nan"), 5e-3)
+
+
+def test_trim_fails_without_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert trim.main() != 0
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err

@@ -28,18 +28,17 @@ def value_at(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
-def hold_ends(time, hold_phase, clock, period, level, guard=0.2e-9, min_window=0.4):
-    """Sampling instants at the end of each hold phase.
+def hold_windows(time, hold_phase, clock, period, level, min_window=0.4):
+    """(start, end) of each complete hold phase, checked against the clock.
 
-    An instant is taken `guard` before each falling edge of hold_phase. Each
-    one is checked against the bench clock, which is low through hold: the
-    window before the edge must last at least min_window periods and the
-    clock must be low at its middle. A record whose phase is swapped (the
-    end of track or the start of hold offered as the end of hold) fails.
+    Each window must last at least min_window periods and the bench clock,
+    which is low through hold, must be low at its middle. A record whose
+    phase is swapped (the end of track or the start of hold offered as the
+    end of hold) fails.
     """
     rises = crossings(time, hold_phase, level, rising=True)
     falls = crossings(time, hold_phase, level, rising=False)
-    instants = []
+    windows = []
     for fall in falls:
         earlier = rises[rises < fall]
         if earlier.size == 0:
@@ -54,10 +53,44 @@ def hold_ends(time, hold_phase, clock, period, level, guard=0.2e-9, min_window=0
             raise MeasurementError(
                 f"the phase that ends at {fall * 1e9:.2f} ns is asserted while the clock is high, "
                 "so it is not the hold phase")
-        instants.append(fall - guard)
-    if not instants:
+        windows.append((start, fall))
+    if not windows:
         raise MeasurementError("the record holds no complete hold phase")
-    return np.array(instants)
+    return np.array(windows)
+
+
+def hold_ends(time, hold_phase, clock, period, level, guard=0.2e-9, min_window=0.4):
+    """Sampling instants `guard` before the end of each hold phase."""
+    return hold_windows(time, hold_phase, clock, period, level, min_window)[:, 1] - guard
+
+
+def settling_errors(time, held, windows, period, guard=0.2e-9):
+    """Settling error and memory of every long hold in a record.
+
+    A long hold (over ten periods) follows a step sample. Its value at the
+    normal hold length, taken from the median of the ordinary windows, is
+    the step sample; its value at its own end is the settled value. The
+    second ordinary hold after it samples the same input again, and its
+    difference from the step sample shows memory. Returns a list of
+    (error, memory) pairs in volts.
+    """
+    durations = windows[:, 1] - windows[:, 0]
+    ordinary = durations < 2 * period
+    long_holds = np.nonzero(durations > 10 * period)[0]
+    if not ordinary.any() or long_holds.size == 0:
+        raise MeasurementError("a settling record needs ordinary holds and at least one long hold")
+    normal = float(np.median(durations[ordinary]))
+    results = []
+    for index in long_holds:
+        start, end = windows[index]
+        if index + 2 >= len(windows) or not ordinary[index + 1: index + 3].all():
+            raise MeasurementError(f"the long hold ending at {end * 1e9:.1f} ns is not followed "
+                                   "by two ordinary holds")
+        step = value_at(time, held, start + normal - guard)
+        settled = value_at(time, held, end - guard)
+        later = value_at(time, held, windows[index + 2][1] - guard)
+        results.append((float(step - settled), float(step - later)))
+    return results
 
 
 def sampling_instants(time, early_phase, level):

@@ -44,8 +44,17 @@ def run_folder():
     return Path(folder) if folder else Path.cwd()
 
 
-def load(name):
-    return rawfile.read(run_folder() / name, list(TRACES.values()))
+def load(name, extra=()):
+    return rawfile.read(run_folder() / name, list(TRACES.values()) + list(extra))
+
+
+def after(traces, start):
+    """The traces from `start` seconds on, for records whose beginning is no
+    ordinary operation (a supply ramp)."""
+    keep = traces["time"] >= start
+    if keep.sum() < 2:
+        raise measure.MeasurementError(f"the record ends before {start * 1e9:.0f} ns")
+    return {name: values[keep] for name, values in traces.items()}
 
 
 def samples(traces, vdd, start=0.0):

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# design/size_bias.py  bias mirror sizes
+# ----------------------------------------------------------------------------
+import sys
+
+import gmid
+
+REFERENCE_A = 20e-6        # bench current into ibias, one branch each
+INPUT = ("nfet_01v8", 1.0, 10.0)    # input diode and its sinks: L, gm/ID
+PMOS_REFERENCE = (8.0, 0.5)         # vbp and vbcm diodes, the OTA's mirror unit
+# With cmc at vbp the loaded second stage ends hold with its output common
+# mode about 30 mV low (function bench, tt), so the vbcm diode runs denser
+# and sits about 25 mV under vbp.
+CM_REFERENCE_W = 6.5
+CASCODE = ("nfet_01v8", 2.0, 2.0)   # vbn diode: W, L, the OTA's cascode reference
+TRIM_UNIT = (0.73, 4.0)             # trim DAC unit, from size_trim_dac.py
+TRIM_UNIT_A = 0.35e-6
+CASCODE_GATE = 0.15                 # vbc at tt, splits the pair and cascode headroom
+RCG_END, RCG_PER_UM = 963.0, 995.0  # res_high_po_0p35 at tt: ohm, ohm/um (op of the kit cell)
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+
+def at_density(name, length, density, corner):
+    rows = [row for row in gmid.device(name, length, corner) if row["vgs"] > 0.2]
+    return gmid._interpolate(rows, "id_w", density, "vgs")
+
+
+point = gmid.at_gm_id(INPUT[0], INPUT[1], INPUT[2])
+input_w = gmid.round_to(REFERENCE_A / point["id_w"], 0.5)
+trim_units = round(REFERENCE_A / TRIM_UNIT_A)
+cascode_gate_l = gmid.round_to((CASCODE_GATE / REFERENCE_A - RCG_END) / RCG_PER_UM, 0.5)
+cascode_gate_v = REFERENCE_A * (RCG_END + RCG_PER_UM * cascode_gate_l)
+
+for corner in CORNERS:
+    vbp = at_density("pfet_01v8", PMOS_REFERENCE[1], REFERENCE_A / PMOS_REFERENCE[0], corner)
+    vbn = at_density(CASCODE[0], CASCODE[2], REFERENCE_A / CASCODE[1], corner)
+    sys.stderr.write(f"{corner:8s} |VGS| vbp {vbp:.3f} V, vbn {vbn:.3f} V\n")
+sys.stderr.write(f"input diode {input_w} um at gm/ID {INPUT[2]:g}, "
+                 f"trim reference {trim_units} DAC units of {REFERENCE_A / trim_units * 1e6:.3f} uA\n"
+                 f"vbc {cascode_gate_v:.3f} V at tt from {cascode_gate_l:g} um of res_high_po_0p35\n")
+
+print(f"bias.XN[RPCT] w={input_w:g} l={INPUT[1]:g}")
+print(f"bias.XP[NC] w={PMOS_REFERENCE[0]:g} l={PMOS_REFERENCE[1]:g}")
+print(f"bias.XDP w={PMOS_REFERENCE[0]:g} l={PMOS_REFERENCE[1]:g}")
+print(f"bias.XDC w={CM_REFERENCE_W:g} l={PMOS_REFERENCE[1]:g}")
+print(f"bias.XDN w={CASCODE[1]:g} l={CASCODE[2]:g}")
+print(f"bias.XDT* w={TRIM_UNIT[0]:g} l={TRIM_UNIT[1]:g}")
+print(f"bias.XRC l={cascode_gate_l:g}")

@@ -1,0 +1,197 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  findings of the plan review and their coverage
+.. ---------------------------------------------------------------------------
+
+=====================================
+URBOS design review findings
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed by readers who worked concrete cases through it and
+reported only faults that they could show. The first cut of the circuits was
+then read and simulated the same way, which gave R8 to R16. Each finding is
+listed in the following table with its failing case, its severity, the fix,
+and the test or run that covers it. A run named here as "pending" is not
+built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - tt, +0.8 V held then -0.8 V sampled. The output reset pushes Cc's
+       charge onto the first-stage outputs, and 18 to 90 mV of the previous
+       sample is frozen onto Ch at phi1e.
+     - serious
+     - The OTA has a first-stage reset in phi1. Both resets keep
+       (gm1 R1/2)(gm2 R2/2) under 0.05.
+     - function bench (alternating 0.1 and 1.7 V record), settling bench
+       (memory figure), trim bench (pending)
+   * - R2
+     - tt, beta GBW 52 MHz. Every later period with the same input repeats
+       the same incomplete settling, so the planned bench reads 0 mV
+       against a real 2.2 mV.
+     - serious
+     - The settling bench stops its clock for a 1 us hold after the step
+       sample and takes the settled value at its end, in both directions.
+     - row settling, and the planted doubled Miller capacitor (pending)
+   * - R3
+     - ss_hot at 58 degrees. The two-pole envelope leaves 8.2 mV after
+       18 ns of linear settling.
+     - serious
+     - beta GBW at least 80 MHz with at least 65 degrees at ss_hot. The
+       loop bench prints the closed-loop poles' real part.
+     - loop bench, row settling at ss_hot
+   * - R4
+     - ff_cold, 1.89 V, 1.7 V input. A rule on any two terminals flags the
+       boosted gate, and the gate pull-down cascode sees 2.3 V.
+     - serious
+     - The stress rule is per terminal pair, |Vgb| only while off. The
+       cascode is an nfet_g5v0d10v5, and the noise bench shows it adds no
+       negative term.
+     - row switch_stress (stress bench), noise bench
+   * - R5
+     - ss_cold, 1.71 V, 1.1 V input. A transmission-gate bottom-plate short
+       needs 45 ns against a 22 ns hold.
+     - serious
+     - Switches between 0.8 and 1.3 V get boosted gates. The short stays
+       under 500 ohm over 0.5 to 1.3 V at ss_cold.
+     - settling step from 0.1 to 1.1 V, rows sfdr and function at ss_cold
+   * - R6
+     - ss_cold. A pfet_01v8 pair leaves 0.1 V for the tail, and the lvt
+       pair's mismatch outgrows a +/-16 mV trim.
+     - serious
+     - pfet_01v8_lvt pair in its own well, Cx of 0.4 pF, trim range from the
+       measured spread.
+     - rows trim_range, offset_trimmed, offset_untrimmed (trim bench,
+       pending), row function at ss_cold
+   * - R7
+     - The planned runs add to 203 CPU minutes, 25 minutes on 8 cores.
+     - serious
+     - Whole-circuit runs planned in periods, short trim runs from initial
+       conditions, faults aimed at short benches.
+     - CI duration, the sfdr bench's cpu_s_per_period
+   * - R8
+     - tt, 1.7 V input. The short's booster drains the floating bottom
+       plates, the X common mode sits near 0.1 V in hold and the held
+       error is 22.5 mV.
+     - serious
+     - The short's gate is boosted from vcm and divided to 0.8 vdd, with a
+       pfet_01v8_lvt in parallel for the top of the plate range.
+     - rows function_typical and function, project row x_common_mode
+   * - R9
+     - tt. Every booster grounds its capacitor's bottom plate at once at
+       turn-off, so the switch input is linked to vss while the gate falls.
+     - margin
+     - The bottom-plate ground is driven by a delayed copy of clkb that
+       rises after the gate has collapsed. XCBH is removed.
+     - project row x_common_mode, rows sfdr and function
+   * - R10
+     - tt. 50 fF sense capacitors couple a fifth of an output CM move onto
+       cmc, and the output CM ends hold 140 mV from vcm.
+     - margin
+     - 100 fF sense and refresh capacitors, and a function pre-roll of eight
+       periods that covers the CM settling.
+     - project row output_common_mode (function bench), loop bench CM
+       margin
+   * - R11
+     - tt, tail 374 uA. beta GBW is 59 MHz against 80 MHz at ss_hot, and
+       the upward slew is 55 V/us.
+     - margin
+     - Bias currents sized from the settling budget.
+     - loop bench, row settling at ss_hot
+   * - R12
+     - tt. The PMOS cascode gate was pulled to 0.13 V, leaving the input
+       pair 0.15 V.
+     - margin
+     - The bias block sets the cascode gate (vbc) at a designed level.
+     - loop bench and function bench at ss_cold
+   * - R13
+     - tt. A 4 um itrim replica gives 0.67 uA units against 0.35 uA.
+     - range
+     - The replica is built from the DAC's own unit.
+     - trim bench (pending)
+   * - R14
+     - A layout coupling or extracted switch parasitics move gain or SFDR,
+       while the schematic rows and the core's own checks pass.
+     - serious
+     - Once drawn, sh_core gets its layout key in the whole-circuit
+       configuration, so every row runs on the extracted core.
+     - pending (core layout not drawn yet)
+   * - R15
+     - ff_cold. Clock drivers sized for three times their load overshoot
+       vdd by 60 to 90 mV, and a booster device sees 1.967 V.
+     - margin
+     - Drivers sized from their measured loads.
+     - row switch_stress
+   * - R16
+     - ss_hot. The 4 um early switch lets X+ move 21 mV at the sampling
+       instant, and the second harmonic limits SFDR to 60 dB.
+     - serious
+     - Early switches sized for the 43 uA sampling current (X+ within 5 mV
+       at ss_hot), dummies at half size.
+     - row sfdr at every corner
+
+2. Minor findings
+=================
+
+The minor findings are listed in the following table with their fix and
+coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 32 28
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - With 63 units, code 32 gives one unit of offset
+     - 64 units, one fixed on trimn
+     - trim bench (pending)
+   * - X+ wired to the OTA's inp inverts the output or latches
+     - X+ drives inn, Ch+ returns from outp
+     - function bench
+   * - The bottom plates kick each output about 0.09 V at phi2
+     - slew budget uses 0.47 V per side
+     - settling bench
+   * - Reset noise frozen on Ch and the OTA's excess noise were missing
+     - noise table with both, Cc at least 2 pF, a track-phase .noise run
+     - noise bench
+   * - Hold-phase .noise needs a DC path at floating nodes
+     - resistors with noisy=0 or initial conditions
+     - noise bench
+   * - Three pre-roll periods do not settle the SC CMFB
+     - eight-period pre-roll in the function bench
+     - project row output_common_mode
+   * - 72 dB of gain gives a 0.056 % gain error
+     - 74 dB, settling's 0.09 % in the gain budget
+     - gain bench (pending), loop bench
+   * - A trim unit proportional to the tail drifts 15 to 22 % over
+       temperature
+     - unit current from a replica
+     - trim bench drift figure (pending)
+   * - The CMFB refresh capacitors double the output load in phi2
+     - twice the sense capacitance in the loop and settling loads
+     - loop and settling benches
+   * - Gaps of 1.5 ns leave exactly 22 ns of hold
+     - gaps at most 1.2 ns at the ss corners
+     - clock generator timing run
+   * - The non-overlap at the clkgen outputs is not the one at the gates
+     - gaps measured at the gates, after the bootstrap delay
+     - clock generator timing run
+   * - The CM loop's load is larger in track than in hold
+     - the row reports the worse of track and hold
+     - row cm_phase_margin
+   * - Interpolating codes 16 and 48 crosses the DAC's major carry
+     - its step error is in the residual budget
+     - row offset_trimmed (pending)
+   * - The SFDR terms add to -70 dBc, so the stretch has no margin
+     - accepted, the row is a stretch goal
+     - row sfdr_stretch

@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# urbos/trim.py  offset trim procedure on short transistor runs
+# ----------------------------------------------------------------------------
+"""Trim bench: offset at codes 16 and 48, interpolation, one confirming run.
+
+Run by signoff as a command bench once per mismatch sample. It writes one
+ngspice deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so every offset
+run of the sample shares its mismatch draw, and prints the trim figures.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from urbos import measure, rawfile, record
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = (16, 48)
+MID_CODE = 32
+LAST_CODE = 63
+DRIFT_TEMPS = (-40, 85)
+PERIODS = 3
+DECK_TITLE = "URBOS trim: held offset at mid-scale input"
+
+
+class TrimError(RuntimeError):
+    """A trim run that failed or gave no offset."""
+
+
+# ----------------------------------------------------------------------------
+# Procedure
+# ----------------------------------------------------------------------------
+def interpolate_code(low_offset, high_offset, low=CODES[0], high=CODES[1]):
+    """Code where the straight line through the two offsets crosses zero,
+    rounded to the nearest code and kept within the word."""
+    if not np.isfinite(low_offset) or not np.isfinite(high_offset):
+        raise TrimError("an offset run gave no finite value")
+    if high_offset == low_offset:
+        raise TrimError(f"codes {low} and {high} give the same offset, so the trim has no effect")
+    exact = low - low_offset * (high - low) / (high_offset - low_offset)
+    return int(min(max(round(exact), 0), LAST_CODE)), exact
+
+
+def headroom(code):
+    return min(code, LAST_CODE - code)
+
+
+# ----------------------------------------------------------------------------
+# Deck and runs
+# ----------------------------------------------------------------------------
+def deck(header, netlist, runs):
+    """One deck that runs every (name, code, temperature) in `runs`."""
+    stop = PERIODS * record.PERIOD * 1e9 + 10
+    lines = [DECK_TITLE,
+             f".include {header}",
+             f".include {netlist}",
+             f".include {ROOT}/circuits/urbos_sha.sp",
+             ".param code = 32",
+             f".include {ROOT}/benches/harness.sp",
+             "Vsupply     vsupply    0 {vdd}",
+             "Vin_source  vin_source 0 0.9",
+             "Vclk_source clk_source 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)",
+             "Xdut vin vcm vicm clk ibias trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd vss urbos_sha",
+             ".ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmc)={vdd - 1.15}",
+             ".control",
+             "set filetype=binary",
+             "save " + " ".join(record.TRACES.values())]
+    for name, code, temp in runs:
+        # set temp must follow reset, which restores the header's .temp
+        lines += [f"alterparam code = {code}",
+                  "reset",
+                  f"set temp = {temp}",
+                  f"tran 20p {stop:g}n",
+                  f"write {name}.raw " + " ".join(record.TRACES.values()),
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, header, netlist, runs):
+    (folder / "trim.sp").write_text(deck(header, netlist, runs))
+    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "trim.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout, re.IGNORECASE | re.MULTILINE):
+        raise TrimError(f"ngspice failed on the trim deck; see {folder / 'trim.log'}")
+    return {name: offset(folder / f"{name}.raw") for name, _, _ in runs}
+
+
+def offset(path, vdd=None):
+    """Held output minus Vin - Vcm at the end of the last hold."""
+    traces = rawfile.read(path, list(record.TRACES.values()))
+    held = record.samples(traces, vdd if vdd is not None else record.supply())
+    if held.held.size < PERIODS - 1:
+        raise TrimError(f"{path.name}: {held.held.size} held samples, {PERIODS - 1} expected")
+    return float(held.held[-1] - held.ideal[-1])
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        sys.stderr.write("trim: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set\n")
+        return 2
+    folder = record.run_folder()
+    nominal = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    try:
+        first = simulate(folder, header, netlist,
+                         [("code32", MID_CODE, nominal),
+                          (f"code{CODES[0]}", CODES[0], nominal),
+                          (f"code{CODES[1]}", CODES[1], nominal)])
+        code, exact = interpolate_code(first[f"code{CODES[0]}"], first[f"code{CODES[1]}"])
+        second = simulate(folder, header, netlist,
+                          [("chosen", code, nominal)]
+                          + [(f"drift{index}", code, temp) for index, temp in enumerate(DRIFT_TEMPS)])
+    except (TrimError, measure.MeasurementError, rawfile.RawFileError) as error:
+        sys.stderr.write(f"trim: {error}\n")
+        return 1
+
+    residual = second["chosen"]
+    drift = max(abs(second[f"drift{index}"] - residual) for index in range(len(DRIFT_TEMPS)))
+    print(f"code {CODES[0]}: offset {first[f'code{CODES[0]}'] * 1e3:+.4f} mV")
+    print(f"code {CODES[1]}: offset {first[f'code{CODES[1]}'] * 1e3:+.4f} mV")
+    print(f"zero crossing at code {exact:.2f}, chosen code {code}")
+    for index, temp in enumerate(DRIFT_TEMPS):
+        print(f"at {temp} C: offset {second[f'drift{index}'] * 1e3:+.4f} mV")
+    print(f"untrimmed_offset_mv = {abs(first['code32']) * 1e3:.4f}")
+    print(f"residual_offset_mv = {abs(residual) * 1e3:.4f}")
+    print(f"drift_mv = {drift * 1e3:.4f}")
+    print(f"code_headroom = {headroom(code)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
