@@ -34,14 +34,14 @@ XLN4   s2    ck1   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * outputs so the gap holds at the pins whatever their load.
 XDGP1  g1    phi1  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit inverter, pfet edge sets the gap
 XDGN1  g1    phi1  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit inverter, pfet edge sets the gap
-XCG1   vss   g1    vss   vss  sky130_fd_pr__nfet_01v8 w=9.55 l=2 ad=2.7695 as=2.7695 pd=19.68 ps=19.68  $ 121 fF, 1.22 ns mean gap12 estimate, size_clkgen
+XCG1   vss   g1    vss   vss  sky130_fd_pr__nfet_01v8 w=7.6 l=2 ad=2.204 as=2.204 pd=15.78 ps=15.78  $ 97 fF, 1.07 ns mean gap12 estimate, size_clkgen
 XDGP2  g1b   g1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit inverter sharpens the edge
 XDGN2  g1b   g1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit inverter sharpens the edge
 XDGP3  fb1   g1b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit inverter, phase 1 released
 XDGN3  fb1   g1b   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit inverter, phase 1 released
 XDGP4  g2    phi2  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit inverter, pfet edge sets the gap
 XDGN4  g2    phi2  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit inverter, pfet edge sets the gap
-XCG2   vss   g2    vss   vss  sky130_fd_pr__nfet_01v8 w=6.55 l=2 ad=1.8995 as=1.8995 pd=13.68 ps=13.68  $ 84 fF, 1.08 ns mean gap21 estimate, size_clkgen
+XCG2   vss   g2    vss   vss  sky130_fd_pr__nfet_01v8 w=4.65 l=2 ad=1.3485 as=1.3485 pd=9.88 ps=9.88  $ 59 fF, 0.93 ns mean gap21 estimate, size_clkgen
 XDGP5  g2b   g2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit inverter sharpens the edge
 XDGN5  g2b   g2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit inverter sharpens the edge
 XDGP6  fb2   g2b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit inverter, phase 2 released
@@ -91,8 +91,8 @@ XADP1  phi1  a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.3
 XADN1  phi1  a2    vss   vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 146 ps edge into 110 fF at ss_cold, size_clkgen
 XAMP2  a2b   a1b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ pre-driver, fanout about 4 into the driver
 XAMN2  a2b   a1b   vss   vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ pre-driver, fanout about 4 into the driver
-XADP2  phi1b a2b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58  $ 150 ps edge into 166 fF at ss_cold, size_clkgen
-XADN2  phi1b a2b   vss   vss  sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ 150 ps edge into 166 fF at ss_cold, size_clkgen
+XADP2  phi1b a2b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ 151 ps edge into 191 fF at ss_cold, size_clkgen
+XADN2  phi1b a2b   vss   vss  sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58  $ 151 ps edge into 191 fF at ss_cold, size_clkgen
 XBTN1  b1    vdd   p2    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ passes the true phase, matches the splitter inverter
 XBTP1  b1    vss   p2    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes the true phase, matches the splitter inverter
 XBSP1  b1b   p2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ splitter, unit size drives the pre-driver
@@ -101,10 +101,10 @@ XBMP1  b2    b1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 XBMN1  b2    b1    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fanout about 4 into the driver
 XBDP1  phi2  b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 132 ps edge into 39 fF at ss_cold, size_clkgen
 XBDN1  phi2  b2    vss   vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 132 ps edge into 39 fF at ss_cold, size_clkgen
-XBMP2  b2b   b1b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pre-driver, fanout about 4 into the driver
-XBMN2  b2b   b1b   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fanout about 4 into the driver
-XBDP2  phi2b b2b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 147 ps edge into 74 fF at ss_cold, size_clkgen
-XBDN2  phi2b b2b   vss   vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 147 ps edge into 74 fF at ss_cold, size_clkgen
+XBMP2  b2b   b1b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ pre-driver, fanout about 4 into the driver
+XBMN2  b2b   b1b   vss   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ pre-driver, fanout about 4 into the driver
+XBDP2  phi2b b2b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ 150 ps edge into 83 fF at ss_cold, size_clkgen
+XBDN2  phi2b b2b   vss   vss  sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58  $ 150 ps edge into 83 fF at ss_cold, size_clkgen
 * e1 has the polarity of phi1eb, and the phi1eb chain is half of phi1e for its
 * half load.
 XETN1  f1    vdd   e1    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ passes phi1eb, sized for the half chain

@@ -41,8 +41,10 @@ boost capacitor then divided it instead, but its top fell to 0.8 vdd at every
 turn-off, under XMCH's source, and the stress bench read 0.93 V of forward
 bias on XMCH's well at ff_cold. The short's booster now takes vicm, also a
 driven node, and uses the standard booster: a full boost from 0.5 V keeps the
-gate within 1.98 V of the plates, and the parallel pfet_01v8_lvt grew to
-24 um to carry 1.0 to 1.3 V.
+gate within 1.98 V of the plates, and the parallel pfet carries 1.1 to
+1.3 V. It is a 24 um pfet_01v8 at L 0.15, which draws about a third of the
+channel charge of a pfet_01v8_lvt at its L 0.35 for the same resistance.
+That change alone did not move the X common mode, whose cause was R9.
 
 1.4 Booster turn-off links its input to vss (R9, open)
 -----------------------------------------------------
@@ -81,12 +83,40 @@ first cut.
 
 With 50 fF sense capacitors the output common mode ended hold up to 140 mV
 from vcm over the function record at tt. The sense and refresh capacitors
-are now 100 fF, which brought the error to 88 mV, most of it from the CMFB's
-start-up. The function pre-roll was raised from four to eight periods, which
-left 38 mV. The rest is a static error of about 20 mV, set by how far cmc
-must sit from vbcm to balance the second stage, and a dip of about 100 mV at
-the start of hold from the asymmetric differential slewing of the class-A
-output stage, which the CM loop has not recovered by the end of hold.
+are now 100 fF and the function pre-roll eight periods, which left 38 to
+53 mV. Probes of the whole circuit then showed three causes. The output
+reset's booster took outp as its input and pulled it 0.19 V down at every
+phi1 falling edge (R9), so it now takes vicm. The input boosters link vin to
+vss while their gates fall, so XMCA and XMPD were widened for a faster
+collapse. The CMFB sets the output common mode to vcm + (cmc - vbcm), and
+the loaded second stage needs cmc about 25 mV under vbp, so the vbcm diode
+runs 23 % denser than the OTA's mirror unit. The same run then gave 20 mV
+for the output common mode and 80 mV for the X common mode.
+
+2.3 OTA sizing
+--------------
+
+The first cut of the resized OTA left the input pair in triode at ss_hot
+(Vds 0.13 V), because the L 1 cascodes need a larger |Vgs| than the pair.
+vbc was lowered to 0.15 V and the cascodes widened to 550 um, which leaves
+the pair 0.28 to 0.31 V over the corners. L 0.5 cascodes gave 74.5 dB at
+mid-swing, so the cascodes and the second-stage drivers use L 1. With the
+nulling zero at 1.5 times the crossover the loop crossed at 199 MHz with
+52.9 degrees at ss_cold, and the zero now sits at 173 MHz (602 ohm). The
+80 MHz crossover at ss_hot with 2 pF of Cc and 0.4 pF of Cx needs 960 uA of
+tail and the upward slew 440 uA a side, so the OTA takes 3.1 mW and not the
+1.5 mW first estimated.
+
+2.4 Hold-phase noise over the limit
+-----------------------------------
+
+The noise bench estimates 376 uV at tt against 250 uV. The hold-phase OTA
+noise is 339 uV where 2kT/(beta Cc) gives 101 uV, because the first-stage
+loads run at gm/ID 15 against the input pair's 7.8 and add twice the pair's
+noise power, and the second stage and the nulling resistors add noise up to
+600 MHz. The repair is a pair at higher gm/ID, loads at lower gm/ID (longer
+L) and more Cc, within the Cx budget. It is not done yet, and the row
+stays on the pending list.
 
 3. Testbenches
 ==============
@@ -99,7 +129,14 @@ The trim bench's runs at -40 C and 85 C first gave exactly the 27 C offset.
 temperature never changed. The deck now sets ``set temp`` after ``reset``,
 which a diode test deck showed to take effect.
 
-3.2 Start-up record rejected by the hold-window check
+3.2 Loop bench top plates drift at 85 C
+---------------------------------------
+
+With 10 Gohm from the top plates to vicm, junction leakage pulled X to
+0.34 V at ss_hot and the loop bench read a 39 MHz crossover. The DC paths are
+now 1 Gohm to vicm and 100 Gohm feedback resistors from the outputs.
+
+3.3 Start-up record rejected by the hold-window check
 -----------------------------------------------------
 
 The start-up bench's post script failed on an 11 ns hold window at 552 ns,

@@ -33,7 +33,7 @@ built yet and stands in signoff/pending.
      - The OTA has a first-stage reset in phi1. Both resets keep
        (gm1 R1/2)(gm2 R2/2) under 0.05.
      - function bench (alternating 0.1 and 1.7 V record), settling bench
-       (memory figure), trim bench (pending)
+       (memory figure), trim bench
    * - R2
      - tt, beta GBW 52 MHz. Every later period with the same input repeats
        the same incomplete settling, so the planned bench reads 0 mV
@@ -41,7 +41,7 @@ built yet and stands in signoff/pending.
      - serious
      - The settling bench stops its clock for a 1 us hold after the step
        sample and takes the settled value at its end, in both directions.
-     - row settling, and the planted doubled Miller capacitor (pending)
+     - row settling
    * - R3
      - ss_hot at 58 degrees. The two-pole envelope leaves 8.2 mV after
        18 ns of linear settling.
@@ -70,8 +70,8 @@ built yet and stands in signoff/pending.
      - serious
      - pfet_01v8_lvt pair in its own well, Cx of 0.4 pF, trim range from the
        measured spread.
-     - rows trim_range, offset_trimmed, offset_untrimmed (trim bench,
-       pending), row function at ss_cold
+     - rows trim_range, offset_trimmed, offset_untrimmed (trim bench),
+       row function at ss_cold
    * - R7
      - The planned runs add to 203 CPU minutes, 25 minutes on 8 cores.
      - serious
@@ -83,21 +83,26 @@ built yet and stands in signoff/pending.
        plates, the X common mode sits near 0.1 V in hold and the held
        error is 22.5 mV.
      - serious
-     - The short's gate is boosted from vcm and divided to 0.8 vdd, with a
-       pfet_01v8_lvt in parallel for the top of the plate range.
+     - The short's gate is boosted from vicm, a driven node, which keeps
+       a full boost within 1.98 V of the plates. A pfet_01v8 in parallel
+       carries the top of the plate range.
      - rows function_typical and function, project row x_common_mode
    * - R9
      - tt. Every booster grounds its capacitor's bottom plate at once at
        turn-off, so the switch input is linked to vss while the gate falls.
-     - margin
-     - The bottom-plate ground is driven by a delayed copy of clkb that
-       rises after the gate has collapsed. XCBH is removed.
-     - project row x_common_mode, rows sfdr and function
+     - margin (open)
+     - Not repaired. A delayed ground and a current-limited ground both
+       overstress XMTG and XMCH, because the boost capacitor's top stays at
+       Vin + vdd until bot is grounded. The output reset's booster now
+       takes vicm, so it draws nothing from outp, and a faster gate collapse
+       shortens the input link. XCBH stays, with its reason.
+     - project rows x_common_mode and output_common_mode, row switch_stress
    * - R10
      - tt. 50 fF sense capacitors couple a fifth of an output CM move onto
        cmc, and the output CM ends hold 140 mV from vcm.
      - margin
-     - 100 fF sense and refresh capacitors, and a function pre-roll of eight
+     - 100 fF sense and refresh capacitors, a vbcm reference set where the
+       loaded second stage balances, and a function pre-roll of eight
        periods that covers the CM settling.
      - project row output_common_mode (function bench), loop bench CM
        margin
@@ -111,13 +116,14 @@ built yet and stands in signoff/pending.
      - tt. The PMOS cascode gate was pulled to 0.13 V, leaving the input
        pair 0.15 V.
      - margin
-     - The bias block sets the cascode gate (vbc) at a designed level.
+     - The bias block sets the cascode gate (vbc) at 0.15 V from a 20 uA
+       copy into a poly resistor.
      - loop bench and function bench at ss_cold
    * - R13
      - tt. A 4 um itrim replica gives 0.67 uA units against 0.35 uA.
      - range
-     - The replica is built from the DAC's own unit.
-     - trim bench (pending)
+     - The replica is 57 repeated DAC units (0.73 um by 4 um).
+     - trim bench
    * - R14
      - A layout coupling or extracted switch parasitics move gain or SFDR,
        while the schematic rows and the core's own checks pass.
@@ -154,7 +160,7 @@ coverage.
      - Covered by
    * - With 63 units, code 32 gives one unit of offset
      - 64 units, one fixed on trimn
-     - trim bench (pending)
+     - trim bench
    * - X+ wired to the OTA's inp inverts the output or latches
      - X+ drives inn, Ch+ returns from outp
      - function bench
@@ -172,11 +178,12 @@ coverage.
      - project row output_common_mode
    * - 72 dB of gain gives a 0.056 % gain error
      - 74 dB, settling's 0.09 % in the gain budget
-     - gain bench (pending), loop bench
+     - gain bench, loop bench
    * - A trim unit proportional to the tail drifts 15 to 22 % over
        temperature
      - unit current from a replica
-     - trim bench drift figure (pending)
+     - trim bench drift figure (the unit current is a fixed share of the
+       bench current, so the step does not follow gm1 yet)
    * - The CMFB refresh capacitors double the output load in phi2
      - twice the sense capacitance in the loop and settling loads
      - loop and settling benches
@@ -191,7 +198,7 @@ coverage.
      - row cm_phase_margin
    * - Interpolating codes 16 and 48 crosses the DAC's major carry
      - its step error is in the residual budget
-     - row offset_trimmed (pending)
+     - row offset_trimmed
    * - The SFDR terms add to -70 dBc, so the stretch has no margin
      - accepted, the row is a stretch goal
      - row sfdr_stretch
