@@ -48,6 +48,8 @@ def worst(row, values):
 def status(row, value):
     if value is None:
         return "not measured"
+    if "min" not in row and "max" not in row:
+        return "reported"
     low = row.get("min", float("-inf"))
     high = row.get("max", float("inf"))
     met = low <= value <= high

@@ -26,7 +26,45 @@ offset trim.
 
 ## 2 Results
 
-RESULTS_TABLE
+The following table gives every row of the sign-off configuration
+signoff/urbos.toml with its limit, its worst value over the corners (tt,
+ss_hot, ss_cold, ff_cold) or the 20 mismatch samples at tt, and where that
+worst value lies. Every figure comes from the schematic netlists of the
+blocks, with junction areas and estimated wire loads, simulated in the whole
+circuit through the bench harness. No row has run on the extracted core yet,
+and the real-number model does not exist yet. The table was made by
+`python3 doc/results_table.py RUN` from the run named in its last column.
+
+| Row | Limit | Worst | Corner | Status | Source | Run |
+|---|---|---|---|---|---|---|
+| function_typical | at most 16 mV | 0.3766 | tt | met | schematic | signoff run at 79586d5 |
+| function | at most 16 mV | 0.5022 | ss_hot | met | schematic | signoff run at 79586d5 |
+| settling | at most 0.75 mV | 0.0771 | ss_hot | met | schematic | signoff run at 79586d5 |
+| sfdr | at least 64 dB | 82.22 | ss_cold | met | schematic | signoff run at 79586d5 |
+| sfdr_stretch | at least 70 dB | 82.22 | ss_cold | stretch, met | schematic | signoff run at 79586d5 |
+| noise | at most 250 uV | 392.2 | ss_hot | not met | schematic | signoff run at 79586d5 |
+| offset_trimmed | at most 1 mV | 0.3247 | tt sample 10 | met | schematic | signoff run at 79586d5 |
+| offset_untrimmed | reported mV | 8.777 | tt sample 17 | reported | schematic | signoff run at 79586d5 |
+| offset_drift | at most 1.5 mV | 2.099 | tt sample 17 | stretch, not met | schematic | signoff run at 79586d5 |
+| trim_range | at least 4 codes | 17 | tt sample 7 | met | schematic | signoff run at 79586d5 |
+| gain_error | at least -0.5, at most 0.5 % | -0.0682 | tt sample 18 | met | schematic | signoff run at 79586d5 |
+| phase_margin | at least 55 deg | 64.96 | ff_cold | met | schematic | signoff run at 79586d5 |
+| cm_phase_margin | at least 45 deg | 74.44 | ff_cold | met | schematic | signoff run at 79586d5 |
+| startup | at most 16 mV | 10.68 | ff_cold | met | schematic | signoff run at 79586d5 |
+| power | at most 6.5 mW | 3.98 | tt | met | schematic | signoff run at 79586d5 |
+| model_agreement | at most 3 dB | - | - | not measured | - | signoff run at 79586d5 |
+| x_common_mode | at most 100 mV | 108.9 | ff_cold | not met | schematic | signoff run at 79586d5 |
+| output_common_mode | at most 30 mV | 29.73 | ff_cold | met | schematic | signoff run at 79586d5 |
+| switch_stress | at most 1.98 V | 2.161 | ff_cold | not met | schematic | signoff run at 79586d5 |
+
+The rows switch_stress, x_common_mode and output_common_mode are the
+project's own. Rows that are not met stand in signoff/pending with their
+figure and reason, so the run ends in SIGNOFF OPEN, not PASS. The sfdr bench
+also prints the CPU time of one clock period of the whole circuit
+(cpu_s_per_period). In the run at 79586d5 it read 7.1 s at tt and 6.9 to
+7.6 s over the corners, with eight simulations sharing eight cores, against
+the 4 s aimed at for the extracted core. SFDR in that run was 92.8 dB at tt
+and 82.2 dB at ss_cold. The whole run took 21 minutes on eight cores.
 
 ## 3 Building and testing
 
