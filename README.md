@@ -89,7 +89,16 @@ The project needs these tools:
 | Python 3.11 | sizing scripts, post scripts and tests (numpy, spicelib, matplotlib, pytest) |
 
 Raw files are read with spicelib's `RawRead` in its ngspice dialect
-(urbos/rawfile.py).
+(urbos/rawfile.py). The noise bench writes ASCII raw files and its post
+script reads them directly, because RawRead took minutes and gigabytes on a
+noise raw file of 7,750 vectors.
+
+The configuration carries one planted fault (tests/faults), a patch that
+wires the Miller capacitors past their nulling resistors. The faults check
+applies it to a copy of the project and requires the row phase_margin to
+fail. Without it the hold loop keeps 65 to 74 degrees over the corners, and
+with it 42.5 degrees at tt and 45.7 degrees at ss_hot (loop bench on a
+patched copy, outside CI).
 
 ## 4 Repository
 
@@ -102,5 +111,5 @@ The repository is laid out as in the following table.
 | design/ | gm/ID and delay table sweeps, sizing scripts |
 | urbos/ | measurement, raw-file reading and kit headers (Python) |
 | signoff/ | configuration, the locked limits copy, the pending list |
-| tests/ | pytest tests and their cases |
-| doc/ | design review and design notes |
+| tests/ | pytest tests, their cases and the planted fault |
+| doc/ | design review, design notes and the results-table script |
