@@ -77,7 +77,8 @@ everything from source (the kit's gm/ID and delay tables, the sizes) and runs
 
 `make setup` installs the Python packages of requirements.txt, and `.ci/run`
 calls both commands and prints the open items. `make pending` prints them on
-their own.
+their own. A clean clone of 7579ab5 passed `.ci/run` in 22 minutes on eight
+cores, with an empty HOME, ending in SIGNOFF OPEN.
 
 The project needs these tools:
 
