@@ -88,15 +88,14 @@ def simulate(folder, header, netlist, runs):
     (folder / "trim.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*error", result.stdout, re.IGNORECASE | re.MULTILINE):
         raise TrimError(f"ngspice failed on the trim deck; see {folder / 'trim.log'}")
-    return {name: offset(folder / f"{name}.raw") for name, _, _ in runs}
+    return {name: offset(f"{name}.raw") for name, _, _ in runs}
 
 
-def offset(path, vdd=None):
+def offset(name):
     """Held output minus Vin - Vcm at the end of the last hold."""
-    traces = rawfile.read(path, list(record.TRACES.values()))
-    held = record.samples(traces, vdd if vdd is not None else record.supply())
+    held = record.samples(record.load(name), record.supply())
     if held.held.size < PERIODS - 1:
-        raise TrimError(f"{path.name}: {held.held.size} held samples, {PERIODS - 1} expected")
+        raise TrimError(f"{name}: {held.held.size} held samples, {PERIODS - 1} expected")
     return float(held.held[-1] - held.ideal[-1])
 
 
