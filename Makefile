@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TABLES  := build/tables/tt/inverter.csv
 
-.PHONY: all setup tables sizes signoff test pending clean
+.PHONY: all setup tables sizes layout plots signoff test pending crossings clean
 
 all: signoff
 
@@ -34,9 +34,23 @@ sizes: tables
 	done
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# The script reads its device sizes from the core's netlists.
+layout: build/gds/sh_core.gds
+
+build/gds/sh_core.gds: layout/sh_core.py circuits/sh_core.sp circuits/bootstrap_switch.sp
+	@mkdir -p build/gds
+	$(PYTHON) layout/sh_core.py --out $@
+
+# The layout's picture in doc/ is committed, so it is remade only on demand.
+plots: layout
+	$(PYTHON) layout/plot.py build/gds/sh_core.gds doc/sh_core_layout.png
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
-signoff: sizes
+signoff: sizes layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -46,6 +60,14 @@ test: sizes
 
 pending:
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+# The table of doc/crossings.rst is printed by doc/crossings_table.py.
+crossings: sizes
+	@status=0; signoff run signoff/crossings/crossings.toml || status=$$?; \
+	$(PYTHON) doc/crossings_table.py "$$(git rev-parse --short HEAD)"; exit $$status
 
 clean:
 	rm -rf build

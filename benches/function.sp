@@ -28,7 +28,7 @@ Xdut vin vcm vicm clk ibias trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd vs
 
 .control
 save v(clk_source) v(xdut.xfront.phi2) v(xdut.xfront.phi1e) v(outp) v(outn) v(vin_source) v(vcm) v(vicm) v(xdut.xp) v(xdut.xn) v(vsupply) i(vsupply)
-tran 20p 1660n
+tran 20p 1660n 0 50p
 meas tran supply_current avg i(vsupply) from=650n to=1650n
 let power_mw = -supply_current * v(vsupply)[0] * 1000
 print power_mw

@@ -12,7 +12,7 @@ from urbos import record  # noqa: E402
 from urbos.measure import MeasurementError  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-CC_BUDGET = 2e-12          # Miller capacitor of the noise budget
+CC_BUDGET = 2e-12          # Miller capacitor of the architecture's noise budget
 BAND = "1 kHz to 10 GHz"
 
 # limits
@@ -224,21 +224,21 @@ def poly_resistors(hold, track):
     print(f"poly resistors: {len(bodies)} bodies, each makes thermal noise in both runs")
 
 
-# The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. Each one
-# must have finite, positive terms that add up to its total, or be named in
-# the negative list of its phase.
+# The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. Each 5 V
+# device, nfet or pfet, must have finite, positive terms that add up to its
+# total, or be named in the negative list of its phase.
 def thick_oxide_cascodes(phases):
     words = []
     for phase, (devices, negative) in phases.items():
-        found = {device: entry for device, entry in devices.items() if "nfet_g5v0d10v5" in device}
+        found = {device: entry for device, entry in devices.items() if "fet_g5v0d10v5" in device}
         for device, (value, generators) in found.items():
             power = sum(term ** 2 for term in generators.values())
             if abs(power - value ** 2) > SUM_TOLERANCE * max(value ** 2, 1e-30):
                 raise MeasurementError(f"{phase}: {device} totals {uv(value)}, its terms {uv(math.sqrt(power))}")
-        flagged = sum(1 for device in negative if "nfet_g5v0d10v5" in device)
+        flagged = sum(1 for device in negative if "fet_g5v0d10v5" in device)
         words.append(f"{len(found)} positive with {uv(rss(value for value, _ in found.values()))} "
                      f"and {flagged} negative in {phase}")
-    print("nfet_g5v0d10v5: " + ", ".join(words))
+    print("5 V devices: " + ", ".join(words))
 
 
 # ----------------------------------------------------------------------------

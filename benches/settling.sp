@@ -24,7 +24,7 @@ Xdut vin vcm vicm clk ibias trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd vs
 
 .control
 save v(clk_source) v(xdut.xfront.phi2) v(outp) v(outn) v(vin_source)
-tran 20p 3710n
+tran 20p 3710n 0 50p
 set filetype=binary
 write settling.raw v(clk_source) v(xdut.xfront.phi2) v(outp) v(outn) v(vin_source)
 .endc

@@ -18,7 +18,7 @@ Xdut vin vcm vicm clk ibias trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd vs
 
 .control
 save v(clk_source) v(xdut.xfront.phi2) v(xdut.xfront.phi1e) v(outp) v(outn) v(vin_source) v(vcm)
-tran 20p 2110n
+tran 20p 2110n 0 50p
 set filetype=binary
 write startup.raw v(clk_source) v(xdut.xfront.phi2) v(xdut.xfront.phi1e) v(outp) v(outn) v(vin_source) v(vcm)
 .endc

@@ -12,7 +12,7 @@ from urbos import rawfile, record, stress  # noqa: E402
 LIMIT_V = 1.98
 SHOWN = 8
 
-# nfet_g5v0d10v5 ratings, as its name gives them
+# nfet_g5v0d10v5 and pfet_g5v0d10v5 ratings, as their names give them
 GATE_5V_RATING = 5.0
 DRAIN_5V_RATING = 10.5
 
@@ -71,7 +71,7 @@ def main():
         print(f"hv_drain_v = {high_drain.value:.4f}")
         print(f"hv_drain_v is {where(high_drain)}, rated {DRAIN_5V_RATING} V")
     else:
-        print("the IP holds no nfet_g5v0d10v5")
+        print("the IP holds no nfet_g5v0d10v5 or pfet_g5v0d10v5")
     print(f"forward_bias_v = {junction.value:.4f}")
     print(f"forward_bias_v is at {junction.device} ({junction.model.removeprefix('sky130_fd_pr__')}), "
           f"{junction.case} case, {junction.time * 1e9:.2f} ns")

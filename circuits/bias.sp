@@ -14,7 +14,7 @@ XNT itrim ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9
 
 * pmos references
 XDP vbp  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ the OTA's mirror unit, 8 um per 20 uA
-XDC vbcm vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 23 % denser than XDP, vbcm 25 mV under vbp where the loaded stage balances
+XDC vbcm vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78  $ 31 % denser than XDP, output common mode within 26 mV at ff_cold
 
 * cascode reference
 XPN vbn  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ copy of XDP, feeds XDN
@@ -24,68 +24,57 @@ XDN vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * A fixed level serves, because the pair and its cascodes are both
 * pfet_01v8_lvt and their |VGS| move together. At 0.15 V the pair keeps
 * 0.28 to 0.31 V and the cascode 0.26 to 0.40 V over the four corners.
-XPC vbc  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ copy of XDP, 20 uA into XRC
-XRC vbc  vss  vss sky130_fd_pr__res_high_po_0p35 l=6.5                                          $ 7.43 kohm, vbc 0.149 V at tt
+* The cascode gates take several pF from the pair's drains, so vbc is
+* driven stiffly and held by XCC, or it dips below vss at a phase change.
+XPC1 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ copy of XDP, five give 100 uA into XRC
+XPC2 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
+XPC3 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
+XPC4 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
+XPC5 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
+XRC vbc  vss  vss sky130_fd_pr__res_high_po_0p35 l=0.5                                          $ 1460 ohm, vbc 0.146 V at tt
+XCC vbc  vss  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47                                        $ 2 pF, kick 0.76 of the cascode step, recovery 12 ns
 
 * trim reference
-* The replica is built from the DAC's own 0.73/4 unit, so each DAC unit
+* The replica is built from the DAC's own 1.06/4 unit, so each DAC unit
 * copies one replica unit. A single wide device would run at another density
 * through the narrow-width effect and double the unit current.
-XDT0 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ 57 DAC units share 20 uA, 0.351 uA each
-XDT1 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT2 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT3 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT4 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT5 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT6 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT7 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT8 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT9 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT10 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT11 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT12 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT13 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT14 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT15 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT16 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT17 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT18 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT19 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT20 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT21 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT22 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT23 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT24 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT25 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT26 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT27 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT28 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT29 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT30 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT31 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT32 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT33 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT34 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT35 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT36 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT37 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT38 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT39 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT40 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT41 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT42 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT43 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT44 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT45 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT46 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT47 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT48 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT49 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT50 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT51 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT52 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT53 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT54 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT55 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
-XDT56 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04  $ as XDT0
+XDT0 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ 39 DAC units share 20 uA, 0.513 uA each
+XDT1 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT2 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT3 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT4 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT5 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT6 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT7 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT8 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT9 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT10 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT11 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT12 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT13 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT14 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT15 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT16 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT17 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT18 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT19 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT20 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT21 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT22 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT23 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT24 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT25 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT26 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT27 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT28 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT29 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT30 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT31 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT32 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT33 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT34 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT35 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT36 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT37 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
+XDT38 itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=4 ad=0.3074 as=0.3074 pd=2.7 ps=2.7  $ as XDT0
 .ends bias

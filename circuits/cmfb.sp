@@ -26,12 +26,19 @@ XN2N rnb phi1 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 XP2N rnb phi1b vbcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XP1P
 
 * phi2: refresh capacitors beside the sense capacitors
+* Half-size dummies take back the output-side gates' channel charge. With
+* the outputs near vss after a supply ramp only the nfet conducts, and its
+* charge pulled the floating refresh plate to -0.09 V, 2.01 V under phi1b.
 XN3P rpt phi2 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XN1P, output swings 0.5 to 1.3 V
 XP3P rpt phi2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XP1P
+XDN3P rpt phi2b rpt vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half of XN3P
+XDP3P rpt phi2 rpt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half of XP3P
 XN4P rpb phi2 cmc  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XN1P
 XP4P rpb phi2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XP1P
 XN3N rnt phi2 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XN1P
 XP3N rnt phi2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XP1P
+XDN3N rnt phi2b rnt vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half of XN3N
+XDP3N rnt phi2 rnt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half of XP3N
 XN4N rnb phi2 cmc  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XN1P
 XP4N rnb phi2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XP1P
 

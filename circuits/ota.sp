@@ -9,8 +9,8 @@ XP1   cpp    inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as
 XP2   cpn    inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6  $ matches XP1
 
 * pmos cascodes
-XC1   firstp vbc   cpp   tail sky130_fd_pr__pfet_01v8_lvt w=550 l=1 ad=159.5 as=159.5 pd=1101 ps=1101  $ gm/ID 9.5 at 480 uA
-XC2   firstn vbc   cpn   tail sky130_fd_pr__pfet_01v8_lvt w=550 l=1 ad=159.5 as=159.5 pd=1101 ps=1101  $ matches XC1
+XC1   firstp vbc   cpp   tail sky130_fd_pr__pfet_01v8_lvt w=680 l=0.75 ad=197.2 as=197.2 pd=1360.58 ps=1360.58  $ gm/ID 11 at 480 uA, short for less gate capacitance at cpp
+XC2   firstn vbc   cpn   tail sky130_fd_pr__pfet_01v8_lvt w=680 l=0.75 ad=197.2 as=197.2 pd=1360.58 ps=1360.58  $ matches XC1
 
 * nmos cascodes and loads
 XN1   firstp vbn   trimn vss  sky130_fd_pr__nfet_01v8     w=161 l=0.5 ad=46.69 as=46.69 pd=322.6 ps=322.6  $ gm/ID 15 at 480 uA
@@ -41,8 +41,8 @@ XM4   outn   cmc   vdd   vdd  sky130_fd_pr__pfet_01v8     w=88 l=0.5 ad=25.52 as
 XM6   outn   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=88 l=0.5 ad=25.52 as=25.52 pd=176.6 ps=176.6  $ as XM5
 
 * miller compensation
-XRZ1  firstp zp    vss   sky130_fd_pr__res_high_po_2p85 l=4.02  $ 602 ohm, zero at 173 MHz
-XRZ2  firstn zn    vss   sky130_fd_pr__res_high_po_2p85 l=4.02  $ matches XRZ1
+XRZ1  firstp zp    vss   sky130_fd_pr__res_high_po_2p85 l=2.88  $ 471 ohm, zero at 245 MHz
+XRZ2  firstn zn    vss   sky130_fd_pr__res_high_po_2p85 l=2.88  $ matches XRZ1
 XCC1  zp    outp         sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2.07 pF, at least 2 pF for noise
 XCC2  zn    outn         sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ matches XCC1
 .ends

@@ -5,7 +5,7 @@
 
 * input switches
 XBIP  vin  gin_p phi1 phi1b vdd vss bootstrap_switch
-XSIP  bp_p gin_p vin  vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58     $ Ron varies 6.9 ohm over 0.15 to 1.65 V at ss_cold, budget 12
+XSIP  bp_p gin_p vin  vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58     $ Ron varies 10.8 ohm over 0.15 to 1.65 V, extracted, ss_hot, budget 12
 XBIN  vcm  gin_n phi1 phi1b vdd vss bootstrap_switch
 XSIN  bp_n gin_n vcm  vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58     $ matches XSIP
 
@@ -47,7 +47,10 @@ XSSHP bp_n phi2b bp_p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd
 
 * output reset
 * Boosted from vicm and not from an output, so the booster's turn-off draws
-* no charge from outp after phi1e.
+* no charge from outp after phi1e. XCRS divides the boost so the gate stays
+* within 1.98 V of outputs that still sit at vss after start-up, at ff_cold,
+* and the lvt device keeps the reset near 150 ohm on that lower gate.
 XBRS  vicm grs phi1 phi1b vdd vss bootstrap_switch
-XSRS  outn grs outp vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58       $ 98 ohm at 0.9 V, ss_cold, aim 150
+XSRS  outn grs outp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ 142 ohm at 0.9 V, ss_cold, aim 150
+XCRS  grs vss sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45                                            $ 224 fF, grs at most 1.95 V at ff_cold
 .ends

@@ -23,10 +23,9 @@ Xbias   ibias vbp vbn vbc vbcm itrim vdd vss bias
 Xtrim   trim5 trim4 trim3 trim2 trim1 trim0 itrim trimp trimn vdd vss trim_dac
 
 * estimated wire loads
-* Parasitic estimates from the floorplan, not designed capacitors, so they
-* are plain elements. They go when a block is drawn and extracted.
-Cw_xp     xp     vss 20f
-Cw_xn     xn     vss 20f
+* Parasitic estimates of the wires between blocks, not designed capacitors,
+* so they are plain elements. The top plates' wiring is drawn inside the
+* extracted sh_core up to its OTA-side edge, so xp and xn carry none here.
 Cw_outp   outp   vss 30f
 Cw_outn   outn   vss 30f
 Cw_cmc    cmc    vss 10f

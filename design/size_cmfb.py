@@ -26,3 +26,5 @@ if SETTLE_TAUS * tau >= PERIOD / 2:
 print(f"cmfb.XC[SR][PN] w={side} l={side}")
 print(f"cmfb.XN* w={NFET[0]:g} l={NFET[1]:g}")
 print(f"cmfb.XP* w={PFET[0]:g} l={PFET[1]:g}")
+print(f"cmfb.XDN3[PN] w={NFET[0] / 2:g} l={NFET[1]:g}")
+print(f"cmfb.XDP3[PN] w={PFET[0] / 2:g} l={PFET[1]:g}")

@@ -54,10 +54,16 @@ UNIT_A = 20e-6            # bias mirror unit, pfet_01v8 8/0.5 (bias.XDP)
 UNIT_W, UNIT_L = 8.0, 0.5
 TRIM_A = 32 * 0.35e-6     # trim DAC current into each side at code 32
 PAIR = ("pfet_01v8_lvt", 0.5)
-CASCODE = ("pfet_01v8_lvt", 1.0, 9.5)       # model, L, gm/ID at tt
+# At L=1 the pmos cascodes put 2 pF on the pair's drains, which diverts the
+# pair's signal near the crossover but not the loads' noise. The hold noise
+# per MHz of crossover at ss_hot measured 1490 uV^2 at L=1 and 1190 at L=0.75.
+# At L=0.5 their output resistance costs 3 dB of DC gain.
+# The tables hold no L=0.75, so its density is interpolated in 1/L.
+CASCODE = ("pfet_01v8_lvt", 0.75, 11.0)     # model, L, gm/ID at tt
+CASCODE_TABLES = (0.5, 1.0)
 NCASCODE = ("nfet_01v8", 0.5, 15.0)
 LOAD = ("nfet_01v8_lvt", 1.0, 14.5)         # first-stage load, mirrored by the second stage
-ZERO_HZ = 173e6           # nulling zero, twice the ss_hot crossover
+ZERO_HZ = 245e6           # nulling zero, three times the ss_hot crossover
 CM_SENSE_R = 500e3        # first-stage CM sense, five times the stage's output resistance
 CM_SENSE_ZERO = 1.3e6     # Hz, CF across each sense resistor
 RESET_L = 0.15
@@ -69,6 +75,14 @@ def log(text):
 
 def density(model, length, gm_id, corner="tt"):
     return gmid.at_gm_id(model, length, gm_id, corner)
+
+
+def density_between(model, length, gm_id, short, long, corner="tt"):
+    """Current density at a length between two tabulated ones, linear in 1/L."""
+    share = (1 / length - 1 / long) / (1 / short - 1 / long)
+    low = density(model, long, gm_id, corner)["id_w"]
+    high = density(model, short, gm_id, corner)["id_w"]
+    return low + share * (high - low)
 
 
 def gm_at_current(model, length, width, current, corner):
@@ -125,7 +139,7 @@ for corner in CORNERS:
 # ----------------------------------------------------------------------------
 # First-stage cascodes and loads
 # ----------------------------------------------------------------------------
-cascode_w = 10 * round(side_a / density(CASCODE[0], CASCODE[1], CASCODE[2])["id_w"] / 10)
+cascode_w = 10 * round(side_a / density_between(*CASCODE, *CASCODE_TABLES) / 10)
 ncascode_w = round(side_a / density(NCASCODE[0], NCASCODE[1], NCASCODE[2])["id_w"])
 load_a = side_a + TRIM_A
 load_w = round(load_a / density(LOAD[0], LOAD[1], LOAD[2])["id_w"])

@@ -21,18 +21,29 @@ SAMPLING_PEAK = 42.7e-6      # A, Cs dVin/dt at the 9.0625 MHz full-scale peak
 BOT_DIP_MAX = 0.15           # V, bot below vss while the gate charges, ff_cold
 VDD_MAX = 1.89               # V, ff_cold
 RON_RESET_AIM = 150.0        # ohm, output reset over 0.5 to 1.3 V, ss_cold
-BOOST_RATIO_MIN = 0.93       # Vgs / vdd of the boosted gate
+STRESS_MAX = 1.98            # V, any terminal pair of a 1.8 V device
+RESET_GATE_MARGIN = 0.03     # V, reset gate under STRESS_MAX with the outputs at vss
+VICM = 0.5                   # V
+BOOST_RATIO_MIN = 0.96       # Vgs / vdd of the boosted gate
 C_UNIT = 250e-15             # F, one MIM unit
 MARGIN = 0.6                 # share of a budget spent in the first cut
-MARGIN_AIM = 2 / 3           # share of the reset aim, which is not a hard limit
+MARGIN_AIM = 0.95            # share of the reset aim, which is not a hard limit
 
 # ----------------------------------------------------------------------------
 # Characterised constants
 # ----------------------------------------------------------------------------
 # The tables hold saturated devices at VDS 0.9 V, so triode resistance comes
 # from the switch bench (swr.sp, nfet_01v8 at L 0.15, ss_cold), in ohm um.
-RON_W_INPUT_SPREAD = 220.0   # spread of Ron*W over 0.15 to 1.65 V, boosted gate
-RON_W_RESET = 1763.0         # Ron*W at 0.9 V, gate boosted from vicm, ss_cold
+# The input switch's figure comes from the drawn core: the sh_core
+# configuration's ron bench on the extracted layout reads 10.75 ohm at ss_hot
+# for 32 um with a 1.25 pF boost capacitor. Booster wiring on the gate and
+# top nodes costs about 2.4 ohm of it, so the budget share is higher than
+# MARGIN. A wider switch injects more channel charge into the floating
+# plates at turn-off and moves the X common mode (94 mV at 36 um, 89 mV at
+# 32 um, ff_cold), so the width stays at 32 um.
+RON_W_INPUT_SPREAD = 344.0   # spread of Ron*W over 0.15 to 1.65 V, extracted, ss_hot
+INPUT_MARGIN = 0.9           # share of the spread budget for the drawn input switch
+RON_W_RESET = 4545.0         # Ron*W of nfet_01v8_lvt at 0.9 V, gate 1.795 V, ss_cold
 RON_W_EARLY = 1902.0         # Ron*W with source at vicm 0.5 V and gate at vdd, ss_hot
 # Short with its nfet gate boosted from vicm (0.5 V + 0.93 vdd) and its
 # pfet_01v8 (L 0.15) gate at vss: Ron*W in ohm um against the plate voltage,
@@ -48,20 +59,25 @@ RON_W_SHORT = {
 SHORT_MARGIN = 0.9           # share of the short's budget, its plates settle in 0.2 ns
 W_SHORT_NFET = 8.0           # um, carries the bottom of the plate range
 C_GATE_EXTRA = 10e-15        # F, drain junctions of XMTG and XMCA on the gate node
+# Gate node of the reset's booster without XCRS, from grs at ss_cold (probe of
+# the whole circuit, boost ratio 0.824 with a 102 fF XCRS and a 32 um XSRS).
+C_RESET_GATE = 58e-15        # F
 MIM_AREA_CAP = 2e-15         # F/um^2, cap_mim_m3_1
 MIM_EDGE = 0.15              # um, drawn-to-effective growth of each side
 
-# Booster devices chosen in the stress and timing benches (stress.py, swr.sp).
+# Booster devices chosen in the stress, timing and on-resistance benches
+# (stress, sh_core_ron and a probe of the whole circuit). XMCH and XMTG are
+# pfet_g5v0d10v5 at the kit's minimum length, because top stays at Vin + vdd
+# while the gate falls at turn-off.
 BOOSTER_FIXED = {
-    "XMCH":  (2, 0.15),   # recharges top in about 1 ns
-    "XMBOT": (12, 0.15),  # with XCBH keeps bot above -0.15 V at ff_cold
-    "XMTG":  (6, 0.15),   # gate settles to 1 mV within 1.5 ns of the edge
+    "XMCH":  (4, 0.5),    # top back to vdd within the off phase, ss_cold
+    "XMBOT": (2, 0.5),    # current-limited, bot within 3 mV of vss by turn-on, ss_cold
+    "XMTG":  (6, 0.5),    # input switch Ron spread 8.3 ohm at ss_cold, gate settled in 8 ns
     "XMIN":  (8, 0.15),   # turn-on at 1.65 V input within 0.45 ns, ss_cold
-    "XMPU":  (1, 0.15),   # must lose against XMTR while on
-    "XMKI":  (1, 0.15),   # only starts XMTG
-    "XMTR":  (1, 0.15),   # carries no current once on
+    "XMPU":  (1, 0.15),   # local clk inverter for the gate of XMTG
+    "XMKI":  (1, 0.15),   # local clk inverter for the gate of XMTG
     "XMCA":  (12, 0.5),   # nfet_g5v0d10v5 at its minimum length, fast turn-off
-    "XMPD":  (8, 0.15),   # gate collapses fast, so XMIN links its input to vss briefly
+    "XMPD":  (8, 0.15),   # gate collapse opens XMIN before XMBOT moves bot
 }
 L_SWITCH = 0.15
 STEP = 2.0                   # um, width step of the switches
@@ -101,16 +117,16 @@ def main():
         lines.append(f"sh_core.{group} w={side:g} l={side:g}")
 
     # input switch
-    w_input = up(RON_W_INPUT_SPREAD / (MARGIN * RON_SPREAD_MAX), STEP * 2)
+    w_input = up(RON_W_INPUT_SPREAD / (INPUT_MARGIN * RON_SPREAD_MAX), STEP * 2)
     log(f"input switch: spread {RON_W_INPUT_SPREAD:.0f} ohm um / "
-        f"{MARGIN*RON_SPREAD_MAX:.1f} ohm -> W {w_input} um, "
+        f"{INPUT_MARGIN*RON_SPREAD_MAX:.1f} ohm -> W {w_input} um, "
         f"spread {RON_W_INPUT_SPREAD/w_input:.1f} ohm")
     lines += [f"sh_core.XSIP w={w_input:g} l={L_SWITCH:g}",
               f"sh_core.XSIN w={w_input:g} l={L_SWITCH:g}"]
 
     # boost capacitor
     cgg = gmid.at_vgs("nfet_01v8", 0.15, 1.6, "ss_cold")["cgg_w"]
-    w_gate = w_input + BOOSTER_FIXED["XMIN"][0] + BOOSTER_FIXED["XMTR"][0]
+    w_gate = w_input + BOOSTER_FIXED["XMIN"][0]
     c_gate = cgg * w_gate + C_GATE_EXTRA
     c_boost = c_gate * BOOST_RATIO_MIN / (1 - BOOST_RATIO_MIN)
     c_boost = math.ceil(c_boost / C_UNIT) * C_UNIT
@@ -146,9 +162,18 @@ def main():
               f"sh_core.XSSHP w={w_pfet:g} l={L_SWITCH:g}"]
 
     # output reset
+    # Its gate reaches ratio * (vdd + vicm), and the outputs can still sit at
+    # vss just after start-up, so the ratio is set by a capacitor on the gate.
+    gate_max = STRESS_MAX - RESET_GATE_MARGIN
+    ratio = gate_max / (VDD_MAX + VICM)
+    c_divider = c_boost * (1 / ratio - 1) - C_RESET_GATE
+    side_divider = gmid.round_to(math.sqrt(c_divider / MIM_AREA_CAP) - MIM_EDGE, 0.05)
+    log(f"reset booster: gate {gate_max:.2f} V at ff_cold -> ratio {ratio:.3f}, "
+        f"{c_divider*1e15:.0f} fF on the gate, w = l = {side_divider:g} um")
     w_reset = up(RON_W_RESET / (MARGIN_AIM * RON_RESET_AIM), STEP)
-    log(f"output reset: W {w_reset} um ({RON_W_RESET/w_reset:.0f} ohm at 0.9 V, ss_cold)")
-    lines.append(f"sh_core.XSRS w={w_reset:g} l={L_SWITCH:g}")
+    log(f"output reset: nfet_01v8_lvt W {w_reset} um ({RON_W_RESET/w_reset:.0f} ohm at 0.9 V, ss_cold)")
+    lines += [f"sh_core.XSRS w={w_reset:g} l={L_SWITCH:g}",
+              f"sh_core.XCRS w={side_divider:g} l={side_divider:g}"]
 
     print("\n".join(lines))
 

@@ -13,12 +13,12 @@ import gmid
 BITS = 6
 STEP_MV = 0.75            # output step per code, from the offset budget
 UNITS_PER_CODE = 2        # one code moves a unit from trimn to trimp
-OUTPUT_MV_PER_UA = 1.07   # ota bench: output offset per uA of trimp - trimn
+OUTPUT_MV_PER_UA = 0.74   # trim bench at tt: 16.6 mV over codes 16 to 48 of 0.35 uA units
 UNIT_GM_ID = 8.0          # moderate inversion, matching before headroom
 UNIT_L = 4.0              # long unit for matching and output resistance
 MIN_W = 0.42
 
-SWITCH = (1.0, 0.15)      # 11 uA at most, drop under 20 mV
+SWITCH = (1.0, 0.15)      # steers at most 32 units, about 16 uA
 INVERTER_N = (0.42, 0.15)
 INVERTER_P = (0.84, 0.15)
 
@@ -52,12 +52,12 @@ def netlist(unit_ua, width):
                   f"XI{bit}P nb{bit} trim{bit} vdd vdd sky130_fd_pr__pfet_01v8 w={INVERTER_P[0]:g} "
                   f"l={INVERTER_P[1]:g} {gmid.junctions(INVERTER_P[0])}  $ static select, twice the nfet",
                   f"XS{bit}P trimp nb{bit} s{bit} vdd sky130_fd_pr__pfet_01v8 w={SWITCH[0]:g} "
-                  f"l={SWITCH[1]:g} {gmid.junctions(SWITCH[0])}  $ steering, under 20 mV drop at 11 uA",
+                  f"l={SWITCH[1]:g} {gmid.junctions(SWITCH[0])}  $ steering, minimum length, 16 uA at most",
                   f"XS{bit}N trimn trim{bit} s{bit} vdd sky130_fd_pr__pfet_01v8 w={SWITCH[0]:g} "
                   f"l={SWITCH[1]:g} {gmid.junctions(SWITCH[0])}  $ steering, as XS{bit}P"]
         for index in range(2 ** bit):
             lines.append(f"XU{bit}_{index} s{bit} itrim vdd vdd sky130_fd_pr__pfet_01v8 {unit}  "
-                         f"$ unit {unit_ua:.2f} uA at gm/ID {UNIT_GM_ID:g}, 0.75 mV a code")
+                         f"$ unit {unit_ua:.2f} uA at gm/ID {UNIT_GM_ID:g}, {STEP_MV:g} mV a code")
         lines.append("")
     lines += ["* fixed unit",
               f"XUF trimn itrim vdd vdd sky130_fd_pr__pfet_01v8 {unit}  $ unit, balances code 32",

@@ -46,8 +46,8 @@ gate within 1.98 V of the plates, and the parallel pfet carries 1.1 to
 channel charge of a pfet_01v8_lvt at its L 0.35 for the same resistance.
 That change alone did not move the X common mode, whose cause was R9.
 
-1.4 Booster turn-off links its input to vss (R9, open)
------------------------------------------------------
+1.4 Booster turn-off links its input to vss (R9)
+------------------------------------------------
 
 A probe of the whole circuit at tt (12 periods, alternating 0.1 and 1.7 V)
 showed what the booster's turn-off costs. At phi1 falling the vin pin dips
@@ -57,15 +57,94 @@ reset lose common-mode charge after phi1e, so the X common mode ends hold
 up to 105 mV low and the output common mode up to 50 mV low at full scale.
 The differential sample is not affected (SFDR 83.5 dB at tt).
 
-Two repairs were tried and withdrawn. A delayed ground (XMBOT driven by a
-slow copy of clkb) read 2.42 V across XMTG (Vds) and XMCH (Vgd) in the stress
-bench at ff_cold. A current-limited XMBOT (1 um by 0.5 um) cut the vin dip
-to 30 mV and the X common-mode error to 45 mV, but left the boost capacitor's
-top at 2.9 V while the gate had collapsed. Both fail for one reason: the top
-stays at Vin + vdd until bot is grounded, so bot can be grounded neither
-early nor late. A repair needs thick-oxide XMTG and XMCH, or a turn-off that
-discharges the gate onto bot before bot is grounded. XMBOT is driven from
-clkb again.
+The repairs are listed in the following table, with the function bench's
+X common-mode error at ff_cold (108.9 mV before the first).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - Change tried
+     - Figure
+   * - 1
+     - XMBOT driven by a slow copy of clkb
+     - 2.42 V across XMTG (Vds) and XMCH (Vgd) in the stress bench, withdrawn
+   * - 2
+     - Current-limited XMBOT (1 um by 0.5 um)
+     - vin dip 30 mV, X common-mode error 45 mV, but the capacitor's top at
+       2.9 V after the gate collapsed, withdrawn
+   * - 3
+     - XMCH and XMTG as pfet_g5v0d10v5, XMBOT current-limited at 2 um by
+       0.5 um, pg from a local clk inverter (XMTR removed)
+     - vin dip 71 mV at 1.7 V and 77 mV at 0.1 V (187 and 84 mV before),
+       X common-mode error 86.3 mV at ff_cold and 70.3 mV at tt; kept
+
+The first two fail for one reason: the top stays at Vin + vdd until bot is
+grounded, so bot can be grounded neither early nor late with 1.8 V devices
+on the top node. In the third the gate collapses through XMCA and XMPD and
+opens XMIN before the weak XMBOT has moved bot, and only 5 V devices see
+the top meanwhile. Three things were met on the way. With pg at vdd, XMTG
+stayed on against a top above vdd (83.7 mV of X common-mode error), so XMTG
+was narrowed from 10 to 6 um. An XMBOT of 1 um by 0.5 um left bot 10 mV high
+at the next track, about 20 mV of gate memory, and 2 um leaves 3 mV. pg
+referenced to bot left the thick-oxide XMTG nearly off at ss_cold, so pg now
+swings between vss and vdd. The dip that is left is the switch gate's own
+feedthrough and does not depend on the input.
+
+1.5 Output reset at start-up
+----------------------------
+
+The stress bench read 2.16 V from gate to source of the output reset XSRS at
+ff_cold. After the supply ramp the outputs sit at 0.03 to 0.3 V for many
+periods while the gate is boosted from vicm. XCRS on the gate sets the boost
+ratio to 0.816, so the gate reaches at most 1.95 V, and an lvt device of
+32 um keeps the reset at 142 ohm at 0.9 V and ss_cold.
+
+1.6 Input switch on the drawn core
+----------------------------------
+
+The first drawn core read an on-resistance spread of 13.78 ohm at ss_hot
+against the 12 ohm budget, where the schematic read 10.77 ohm. Booster wiring
+on the boosted gate and top nodes costs about 2.4 ohm (0.11 to 0.18 ohm per
+fF to a fixed node) and the bottom plates 0.7 ohm. Wider switches and larger
+boost capacitors were drawn and extracted, with the following results at
+ss_hot and the function bench's X common-mode error at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - XSIP and XCB
+     - Spread, extracted, ss_hot
+     - X common mode, ff_cold
+   * - 32 um, 750 fF
+     - 13.78 ohm
+     - 86.3 mV (schematic)
+   * - 40 um, 750 fF
+     - 11.82 ohm
+     - not run
+   * - 44 um, 750 fF
+     - 11.11 ohm
+     - not run
+   * - 40 um, 1 pF
+     - 9.87 ohm
+     - 98.3 mV (schematic)
+   * - 36 um, 1.25 pF
+     - 9.76 ohm
+     - 94.1 mV (schematic)
+   * - 32 um, 1.25 pF
+     - 10.75 ohm
+     - 88.7 mV (schematic)
+
+Width alone gains little, because the gate node grows with it, and a wider
+switch injects more channel charge into the floating plates at turn-off. The
+core keeps 32 um with a 1.25 pF boost capacitor, and the output reset's
+divider XCRS grew to 224 fF to keep its gate at 1.95 V. The ron bench was
+also changed: the output reset's booster draws its bottom plate's charge
+from vicm for up to 15 ns at ss_cold, which the bench read as switch
+current, so the ramps now come late in track and Ron is taken from the
+difference of the rising and falling crossings (10.62 ohm at ss_hot).
 
 2. OTA and common-mode loop
 ===========================
@@ -114,9 +193,101 @@ The noise bench estimates 376 uV at tt against 250 uV. The hold-phase OTA
 noise is 339 uV where 2kT/(beta Cc) gives 101 uV, because the first-stage
 loads run at gm/ID 15 against the input pair's 7.8 and add twice the pair's
 noise power, and the second stage and the nulling resistors add noise up to
-600 MHz. The repair is a pair at higher gm/ID, loads at lower gm/ID (longer
-L) and more Cc, within the Cx budget. It is not done yet, and the row
-stays on the pending list.
+600 MHz. The attempts to repair it are listed in the following table, each
+with the noise bench at ss_hot (392 uV before the first).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - Change tried
+     - Figure
+   * - 1
+     - Tail raised from 960 uA to 1.2 and 1.44 mA with a larger second stage
+     - hold part about 298 uV at an 80 MHz crossover, not worth its power
+   * - 2
+     - Input pair at L 0.35 for gm/ID 9
+     - tail down to about 1.0 V at ss_hot, pair and cascodes in triode, loop
+       gain 9 dB lower, withdrawn
+   * - 3
+     - PMOS cascodes 680/0.75 (from 550/1), which put less gate capacitance
+       on the pair's drains, and Rz 471 ohm (zero at 245 MHz, from 173 MHz)
+     - 354.9 uV (hold 313 uV), PM 70.6 degrees, settling 0.025 mV; kept
+   * - 4
+     - The loop crossover traded against the settling margin: Cc 3.90 pF
+       (44 um MIM), 1.94 pF from each output to vss, Rz 325 ohm
+     - 251.3 uV on the schematic core (250.7 uV extracted), crossover
+       42 MHz, settling 0.244 mV, but the output common mode ended hold
+       40.5 mV from vcm at ff_cold against the project's 30 mV; withdrawn
+   * - 5
+     - As 4, with Cc of 45 and 46 um
+     - 248.9 and 246.5 uV, but settling 0.62 and 1.21 mV at ss_hot;
+       withdrawn
+   * - 6
+     - As 4, with the output capacitors at 1 pF, left out, or joined from
+       outp to outn so that they load only the differential mode
+     - 262, 284 and 251 uV, settling 1.03, 2.01 and 0.25 mV, output common
+       mode 34.2, 27.8 and 45.4 mV at ff_cold; withdrawn
+   * - 7
+     - Input pair 230/0.35 with the cascodes' bulk on their source
+     - 244.7 uV, but DC gain 63.9 dB at ss_hot (pair and cascodes at the
+       triode edge) and settling 0.42 mV; withdrawn
+
+Across these runs the hold noise power scaled with the loop crossover. The
+loads add about 4.5 times the pair's noise power, and the second stage and
+Rz add noise above the crossover. The architecture's noise budget leaves
+out both terms. With the top-plate kT/C fixed at 144 uV by the 1 pF
+capacitors, 197 uV is left for the hold part at ss_hot, and the loads alone
+give 144 uV of it at the crossover of attempt 4. A crossover low enough for
+the noise row leaves the two-pole settling at the edge of the hold window,
+and the larger Miller capacitors slow the output common mode's recovery
+after a full-scale step past the project's row. Closing the row needs loads
+at lower gm/ID, which the fixed cascode gate leaves no headroom for, or a
+larger capacitor than the specification's 1 pF. The design keeps attempt 3.
+
+2.5 Cascode gate below vss
+--------------------------
+
+The stress bench read 2.02 V across the bias block's XPC at ff_cold. vbc,
+the OTA's pmos cascode gate, came from 20 uA into 7.4 kohm and dipped to
+-0.13 V when the pair's drains stepped at a phase change, because the
+cascodes couple about 6 pF onto it, and it took 44 ns to recover. vbc now
+comes from 100 uA into 1.46 kohm with a 2 pF MIM to vss, and stays within
+-0.01 to 0.23 V in the stress bench (XPC is no longer over 1.98 V).
+
+2.6 CMFB refresh plate below vss at start-up
+--------------------------------------------
+
+The stress bench read 2.01 V from gate to drain of the CMFB's XP1N and XP1P
+just after the supply ramp at ff_cold. The outputs still sat near vss, so of
+the phi2 transmission gate only the nfet conducted, and its channel charge
+pulled the floating refresh plate to -0.09 V while phi1b stood 40 mV above
+vdd at its edge. Half-size dummies on the output side of each refresh
+capacitor now take the charge back; the stress bench no longer lists the
+CMFB, and the output common-mode error at ff_cold moved from 27.29 to
+27.45 mV.
+
+2.7 Trim range short of four codes
+----------------------------------
+
+The sign-off run with the drawn core left one of the 20 samples three codes
+from the end of the range. Codes 16 and 48 of that sample read -22.7 and
+-5.8 mV, a step of 0.53 mV a code against the 0.75 mV the DAC was sized for,
+because the OTA's output offset per microampere of trim current had fallen
+from 1.07 to about 0.74 mV. The unit current is now 0.51 uA (1.06 um by
+4 um), and the bias replica has 39 such units.
+
+2.8 Output common mode on the drawn core
+----------------------------------------
+
+With the drawn core and the larger trim units, the function bench read an
+output common-mode error of 31.0 mV at ff_cold against the project's 30 mV.
+The worst sample is the first full-scale one after the mid-scale pre-roll
+(-31.0 mV), and every error at that corner is negative (-31.0 to -1.9 mV).
+The vbcm diode XDC went from 6.5 to 6.1 um, which lowers vbcm and raises
+the output common mode by about 5 mV. The function bench then read 25.7 mV
+at ff_cold and 15.7 to 21.6 mV at the other corners.
 
 3. Testbenches
 ==============
@@ -142,3 +313,50 @@ now 1 Gohm to vicm and 100 Gohm feedback resistors from the outputs.
 The start-up bench's post script failed on an 11 ns hold window at 552 ns,
 in the middle of the supply ramp. The record is now judged only from one
 period after the ramp ends.
+
+3.4 Transient step of 20 ps
+---------------------------
+
+Every transient bench asked for ``tran 20p``, and ngspice then takes 20 ps as
+its largest step, 2,500 steps a period. The sfdr bench took 6.7 s of CPU time
+a period at tt. With the largest step at 50 ps it took 3.6 s and read
+92.57 dB against 92.92 dB; at 100 ps it took 2.5 s and read 91.95 dB. The
+benches and the trim runs now hold the step to 50 ps.
+
+4. Layout of the core
+=====================
+
+4.1 Faults found while drawing
+------------------------------
+
+Each of the following was found by DRC, LVS or the ron bench of the sh_core
+configuration, and mended in layout/sh_core.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - via3 cuts of 0.205 um (via3.1_b)
+     - Off-grid cut centres. Centres now snap to the 5 nm grid.
+   * - licon.7 and met1.5 on taps
+     - A tap contact needs 0.12 um of tap beyond it in one direction, and
+       met1 0.06 um past the end mcon. Both are drawn.
+   * - LVS short between xp, outp and vss
+     - Array risers placed at the wrong x. Caught by LVS and moved.
+   * - Ron spread 12.1 ohm at ss_cold
+     - Fingers of 4 um fall in the kit's 3 to 5 um model bin, not the
+       schematic's bin from 7 um. Fingers are now at least 7 um wide.
+   * - Ron spread 12.0 ohm at ss_cold from booster wiring
+     - Boosted-node wiring shared the gate drive at high input. Devices now
+       hang from the channel, the gate track takes the lowest slot and the
+       boost capacitor sits over its pfets (9.1 ohm).
+   * - A 1.2 ohm step in the ron bench at 0.9 V
+     - The bench changed ramp direction there and the gate's lag added a
+       step. Rising and falling ramps are averaged.
+   * - nwell.8 between thick-oxide pfets
+     - 2 um between their n-wells. Drawn with 1.5 um of clearance and
+       0.33 um of well enclosure.
+   * - 1 fF from grs into xn
+     - XCRS sat beside the xn trunk. Centred, it couples 0.2 fF.

@@ -90,13 +90,13 @@ built yet and stands in signoff/pending.
    * - R9
      - tt. Every booster grounds its capacitor's bottom plate at once at
        turn-off, so the switch input is linked to vss while the gate falls.
-     - margin (open)
-     - Not repaired. A delayed ground and a current-limited ground both
-       overstress XMTG and XMCH, because the boost capacitor's top stays at
-       Vin + vdd until bot is grounded. The output reset's booster now
-       takes vicm, so it draws nothing from outp, and a faster gate collapse
-       shortens the input link. XCBH stays, with its reason.
-     - project rows x_common_mode and output_common_mode, row switch_stress
+     - margin
+     - XMCH and XMTG are pfet_g5v0d10v5 and XMBOT is current-limited, so
+       the gate collapses and opens XMIN before bot moves, and only 5 V
+       devices see the top at Vin + vdd. The vin dip fell from 187 to
+       71 mV at ff_cold. The output reset's booster takes vicm, so it draws
+       nothing from outp. XCBH stays, with its reason.
+     - project rows x_common_mode and output_common_mode, switch_stress
    * - R10
      - tt. 50 fF sense capacitors couple a fifth of an output CM move onto
        cmc, and the output CM ends hold 140 mV from vcm.
@@ -128,9 +128,12 @@ built yet and stands in signoff/pending.
      - A layout coupling or extracted switch parasitics move gain or SFDR,
        while the schematic rows and the core's own checks pass.
      - serious
-     - Once drawn, sh_core gets its layout key in the whole-circuit
-       configuration, so every row runs on the extracted core.
-     - pending (core layout not drawn yet)
+     - sh_core is drawn (layout/sh_core.py) and has its layout key in the
+       whole-circuit configuration, so every bench of every row simulates
+       the extracted core inside the whole circuit. Its estimated top-plate
+       wire loads left circuits/urbos_sha.sp.
+     - every row of signoff/urbos.toml; DRC, LVS, extraction and the
+       on-resistance row in signoff/sh_core.toml
    * - R15
      - ff_cold. Clock drivers sized for three times their load overshoot
        vdd by 60 to 90 mV, and a booster device sees 1.967 V.

@@ -58,21 +58,37 @@ def status(row, value):
     return "met" if met else "not met"
 
 
-def main(argv):
+def read_values(argv, run_name, usage):
+    """(label, entries of values.csv) from the arguments RUN_LABEL [FOLDER]."""
     if len(argv) not in (2, 3):
-        sys.stderr.write(__doc__)
-        return 2
-    label = argv[1]
-    folder = Path(argv[2]) if len(argv) == 3 else ROOT / "build" / "signoff" / "urbos"
+        sys.stderr.write(usage)
+        return None
+    folder = Path(argv[2]) if len(argv) == 3 else ROOT / "build" / "signoff" / run_name
     table = folder / "spec" / "values.csv"
     if not table.is_file():
-        sys.stderr.write(f"{table} is missing: run signoff first\n")
-        return 1
-    measured = {}
+        sys.stderr.write(f"{table} is missing: run the sign-off first\n")
+        return None
     with open(table) as handle:
-        for entry in csv.DictReader(handle):
-            measured.setdefault(entry["row"], []).append(
-                (entry["where"], float(entry["value"]), entry["unit"], entry["netlist"]))
+        entries = list(csv.DictReader(handle))
+    # The sign-off command calls a run "schematic" while any block is; the
+    # netlists folder shows which cells ran as extracted layouts.
+    extracted = sorted(path.name.removesuffix(".spice") for path in (folder / "netlists").glob("*.spice")
+                       if not path.name.endswith(".schematic.spice"))
+    if extracted:
+        for entry in entries:
+            entry["netlist"] = "extracted " + ", ".join(extracted) + ", other blocks schematic"
+    return argv[1], entries
+
+
+def main(argv):
+    found = read_values(argv, "urbos", __doc__)
+    if found is None:
+        return 1
+    label, entries = found
+    measured = {}
+    for entry in entries:
+        measured.setdefault(entry["row"], []).append(
+            (entry["where"], float(entry["value"]), entry["unit"], entry["netlist"]))
 
     print("| Row | Limit | Worst | Corner | Status | Source | Run |")
     print("|---|---|---|---|---|---|---|")

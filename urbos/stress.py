@@ -22,6 +22,7 @@ MOSFETS = {
     "sky130_fd_pr__nfet_01v8_lvt":   ("n", LOW_VOLTAGE),
     "sky130_fd_pr__pfet_01v8_lvt":   ("p", LOW_VOLTAGE),
     "sky130_fd_pr__nfet_g5v0d10v5":  ("n", HIGH_VOLTAGE),
+    "sky130_fd_pr__pfet_g5v0d10v5":  ("p", HIGH_VOLTAGE),
 }
 PASSIVES = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_")
 IP_SUBCKT = "urbos_sha"

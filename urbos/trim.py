@@ -74,7 +74,7 @@ def deck(header, netlist, runs):
         lines += [f"alterparam code = {code}",
                   "reset",
                   f"set temp = {temp}",
-                  f"tran 20p {stop:g}n",
+                  f"tran 20p {stop:g}n 0 50p",
                   f"write {name}.raw " + " ".join(record.TRACES.values()),
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
