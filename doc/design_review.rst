@@ -132,8 +132,9 @@ built yet and stands in signoff/pending.
        whole-circuit configuration, so every bench of every row simulates
        the extracted core inside the whole circuit. Its estimated top-plate
        wire loads left circuits/urbos_sha.sp.
-     - every row of signoff/urbos.toml; DRC, LVS, extraction and the
-       on-resistance row in signoff/sh_core.toml
+     - every row of signoff/urbos.toml, with the core extracted, in the
+       sign-off run at daff866; DRC, LVS, extraction and the on-resistance
+       row in signoff/sh_core.toml in the same run
    * - R15
      - ff_cold. Clock drivers sized for three times their load overshoot
        vdd by 60 to 90 mV, and a booster device sees 1.967 V.

@@ -1,0 +1,100 @@
+.. ---------------------------------------------------------------------------
+.. crossings.rst  short benches at the crossings of the specification's ranges
+.. ---------------------------------------------------------------------------
+
+=========================
+URBOS crossings run
+=========================
+
+1. Crossings
+============
+
+The sign-off corners move process, supply, temperature and passives
+together. The specification's ranges also allow the crossings listed in the
+following table, and each was run once, outside CI, with the function,
+settling, loop, noise, startup and stress benches on the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 10 10 40
+
+   * - Crossing
+     - Process
+     - vdd
+     - Temperature
+     - Passives
+   * - ss_cold_high_supply
+     - ss
+     - 1.89 V
+     - -40 C
+     - high
+   * - ff_hot_low_supply
+     - ff
+     - 1.71 V
+     - 85 C
+     - low
+   * - ss_hot_low_passives
+     - ss
+     - 1.71 V
+     - 85 C
+     - low, against slow transistors
+   * - ff_cold_high_passives
+     - ff
+     - 1.89 V
+     - -40 C
+     - high, against fast transistors
+   * - tt_low_supply
+     - tt
+     - 1.71 V
+     - 27 C
+     - typical
+   * - tt_high_supply
+     - tt
+     - 1.89 V
+     - 27 C
+     - typical
+
+The configuration is signoff/crossings/crossings.toml and `make crossings`
+runs it. Its rows repeat the limits of the specification and of the
+project's own rows. The sampling core is simulated as its schematic there,
+with the other blocks, because the crossings configuration has no layout
+key.
+
+2. Results
+==========
+
+The crossings run was made with `make crossings` on the tree committed as
+daff866, outside CI, with every block as its schematic netlist. The
+following table is printed by doc/crossings_table.py from that run.
+
+================== =========== =================== ================= =================== ===================== ============== ==============
+Row                Limit       ss_cold_high_supply ff_hot_low_supply ss_hot_low_passives ff_cold_high_passives tt_low_supply  tt_high_supply
+================== =========== =================== ================= =================== ===================== ============== ==============
+function           max 16 mV   0.1623              3.204             0.5609              0.2547                0.3669         0.3092
+x_common_mode      max 100 mV  64.45               73.66             83.6                65.74                 74.01          73.15
+output_common_mode max 30 mV   18.06               10.29             15.52               18.3                  19.02          15.94
+settling           max 0.75 mV 0.023               0.416             0.0454              0.0224                0.0267         0.0239
+phase_margin       min 55 deg  73.21               59.73             59.3                75.43                 67.27          67.14
+cm_phase_margin    min 45 deg  90.03               82.75             74.93               92.68                 83.13          86.26
+noise              max 250 uV  281 (missed)        389.1 (missed)    389.9 (missed)      288.8 (missed)        335.1 (missed) 337.1 (missed)
+startup            max 16 mV   1.153               5.745             8.658               3.242                 3.913          3.736
+switch_stress      max 1.98 V  1.979               1.78              1.778               1.98 (missed)         1.788          1.973
+================== =========== =================== ================= =================== ===================== ============== ==============
+
+3. Cases found
+==============
+
+The run found two cases, and both are listed in signoff/pending.
+
+- Noise misses the specification's 250 uV at every crossing (281 to
+  390 uV), as it does at the sign-off corners. It is the open noise row,
+  whose attempts are in the design notes (section 2.4).
+- The stress bench read 1.9802 V from drain to source of the OTA's
+  output pfets XM4 and XM6 at ff_cold_high_passives (ff, 1.89 V, -40 C,
+  high passives), 0.2 mV over 1.98 V, in the first periods of the DC case
+  while the outputs settle from the operating point. It is not mended yet.
+
+Every other row held at every crossing. The tightest were the phase margin
+at ss_hot_low_passives (59.3 degrees against 55), the settling error at
+ff_hot_low_supply (0.416 mV against 0.75 mV) and the X common mode at
+ss_hot_low_passives (83.6 mV against 100 mV).

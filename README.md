@@ -29,56 +29,99 @@ offset trim.
 The following table gives every row of the sign-off configuration
 signoff/urbos.toml with its limit, its worst value over the corners (tt,
 ss_hot, ss_cold, ff_cold) or the 20 mismatch samples at tt, and where that
-worst value lies. Every figure comes from the schematic netlists of the
-blocks, with junction areas and estimated wire loads, simulated in the whole
-circuit through the bench harness. No row has run on the extracted core yet,
-and the real-number model does not exist yet. The table was made by
-`python3 doc/results_table.py RUN` from the run named in its last column.
+worst value lies. Every figure comes from the whole circuit with the drawn
+sampling core extracted by Magic (capacitance only) and the other blocks as
+schematic netlists with junction areas and estimated wire loads between the
+blocks, simulated through the bench harness. The sign-off command labels
+such mixed runs "schematic" in its own tables; the sampling core in them is
+the extracted layout. The real-number model does not exist yet. The table
+was made by `python3 doc/results_table.py RUN` from the run named in its last
+column.
 
 | Row | Limit | Worst | Corner | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typical | at most 16 mV | 0.3766 | tt | met | schematic | signoff run at 79586d5 |
-| function | at most 16 mV | 0.5022 | ss_hot | met | schematic | signoff run at 79586d5 |
-| settling | at most 0.75 mV | 0.0771 | ss_hot | met | schematic | signoff run at 79586d5 |
-| sfdr | at least 64 dB | 82.22 | ss_cold | met | schematic | signoff run at 79586d5 |
-| sfdr_stretch | at least 70 dB | 82.22 | ss_cold | stretch, met | schematic | signoff run at 79586d5 |
-| noise | at most 250 uV | 392.2 | ss_hot | not met | schematic | signoff run at 79586d5 |
-| offset_trimmed | at most 1 mV | 0.3247 | tt sample 10 | met | schematic | signoff run at 79586d5 |
-| offset_untrimmed | reported mV | 8.777 | tt sample 17 | reported | schematic | signoff run at 79586d5 |
-| offset_drift | at most 1.5 mV | 2.099 | tt sample 17 | stretch, not met | schematic | signoff run at 79586d5 |
-| trim_range | at least 4 codes | 17 | tt sample 7 | met | schematic | signoff run at 79586d5 |
-| gain_error | at least -0.5, at most 0.5 % | -0.0682 | tt sample 18 | met | schematic | signoff run at 79586d5 |
-| phase_margin | at least 55 deg | 64.96 | ff_cold | met | schematic | signoff run at 79586d5 |
-| cm_phase_margin | at least 45 deg | 74.44 | ff_cold | met | schematic | signoff run at 79586d5 |
-| startup | at most 16 mV | 10.68 | ff_cold | met | schematic | signoff run at 79586d5 |
-| power | at most 6.5 mW | 3.98 | tt | met | schematic | signoff run at 79586d5 |
-| model_agreement | at most 3 dB | - | - | not measured | - | signoff run at 79586d5 |
-| x_common_mode | at most 100 mV | 108.9 | ff_cold | not met | schematic | signoff run at 79586d5 |
-| output_common_mode | at most 30 mV | 29.73 | ff_cold | met | schematic | signoff run at 79586d5 |
-| switch_stress | at most 1.98 V | 2.161 | ff_cold | not met | schematic | signoff run at 79586d5 |
+| function_typical | at most 16 mV | 1.314 | tt | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| function | at most 16 mV | 1.38 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| settling | at most 0.75 mV | 0.0571 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| sfdr | at least 64 dB | 78.97 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| sfdr_stretch | at least 70 dB | 78.97 | ss_cold | stretch, met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| noise | at most 250 uV | 349.1 | ss_hot | not met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| offset_trimmed | at most 1 mV | 0.385 | tt sample 17 | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| offset_untrimmed | reported mV | 14.31 | tt sample 11 | reported | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| offset_drift | at most 1.5 mV | 2.823 | tt sample 10 | stretch, not met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| trim_range | at least 4 codes | 12 | tt sample 11 | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| gain_error | at least -0.5, at most 0.5 % | -0.0426 | tt sample 10 | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| phase_margin | at least 55 deg | 64.78 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| cm_phase_margin | at least 45 deg | 82.4 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| startup | at most 16 mV | 8.479 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| power | at most 6.5 mW | 4.231 | tt | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| model_agreement | at most 3 dB | - | - | not measured | - | signoff run at daff866 |
+| x_common_mode | at most 100 mV | 87.04 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| output_common_mode | at most 30 mV | 25.71 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| switch_stress | at most 1.98 V | 1.969 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| trim_end_phase_margin | at least 55 deg | 66.9 | tt code=0 | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
 
-The rows switch_stress, x_common_mode and output_common_mode are the
-project's own. Rows that are not met stand in signoff/pending with their
-figure and reason, so the run ends in SIGNOFF OPEN, not PASS. The sfdr bench
-also prints the CPU time of one clock period of the whole circuit
-(cpu_s_per_period). In the run at 79586d5 it read 7.1 s at tt and 6.9 to
-7.6 s over the corners, with eight simulations sharing eight cores, against
-the 4 s aimed at for the extracted core. SFDR in that run was 92.8 dB at tt
-and 82.2 dB at ss_cold. The whole run took 21 minutes on eight cores.
+The rows switch_stress, x_common_mode, output_common_mode and
+trim_end_phase_margin are the project's own. Rows that are not met stand in
+signoff/pending with their figure and reason, so the run ends in SIGNOFF
+OPEN, not PASS. The noise row is open after the attempts recorded in
+doc/design_notes.rst (section 2.4): the lowest estimate reached, 250.7 uV at
+ss_hot with the core extracted, cost the output common-mode row, and the
+design keeps the OTA that meets every other row.
 
-## 3 Building and testing
+The sfdr bench also prints the CPU time of one clock period of the whole
+circuit (cpu_s_per_period): 4.6 to 4.8 s over the corners in the run at
+daff866, with the core extracted and eight simulations sharing eight cores,
+against the 4 s aimed at. SFDR in that run was 93.3 dB at tt and 79.0 dB at
+ss_cold.
+
+## 3 Layout of the core
+
+layout/sh_core.py draws sh_core with gdstk and writes build/gds/sh_core.gds
+(`make layout`); it reads every device's type and size from
+circuits/sh_core.sp and circuits/bootstrap_switch.sp. The 16 unit capacitors
+sit in a 4 by 4 array in which every capacitor has one unit in each row and
+column, inside a ring of 20 dummy units tied to vss. The top plates are two
+met4 combs, each the other turned by 180 degrees. The booster is drawn once
+and placed four times, the input switches and their boosters on the input
+side, the early switches and their dummies on the OTA side.
+doc/sh_core_layout.png is drawn from the GDS by layout/plot.py (`make plots`).
+
+signoff/sh_core.toml judges the drawn core alone: Magic DRC, netgen LVS,
+extraction, and the input switch's on-resistance spread over 0.15 to 1.65 V
+(at most 12 ohm) from benches/sh_core_ron.sp on the extracted core at the
+four corners. In the run at daff866 the core measured 161.1 um by 184.1 um
+(29,657 um2 in the sign-off's count), was clean in DRC and LVS, and its
+spread read 5.55, 10.62, 7.54 and 2.27 ohm at tt, ss_hot, ss_cold and
+ff_cold. Magic counts the met4-over-met3 coupling across each MIM unit's
+area in parallel with it (about 11 fF on a 250 fF unit), so the extracted
+units read about 4.4 % high on Cs and Ch alike.
+
+## 4 Crossings
+
+`make crossings` runs the function, settling, loop, noise, startup and
+stress benches at six crossings of the specification's ranges that the
+sign-off corners leave out, and prints the table of doc/crossings.rst. It is
+not part of CI. In the run at daff866 every row held at every crossing
+except noise, which is open at the sign-off corners too, and the stress
+row, which read 1.9802 V at ff with 1.89 V, -40 C and high passives. Both
+stand in signoff/pending.
+
+## 5 Building and testing
 
 Two commands do all the set-up on a fresh machine. The first builds
-everything from source (the kit's gm/ID and delay tables, the sizes) and runs
-`signoff run` on every configuration in signoff/. The second runs the tests.
+everything from source (the kit's gm/ID and delay tables, the sizes, the
+core's layout) and runs `signoff run` on every configuration in signoff/.
+The second runs the tests.
 
     make signoff
     make test
 
 `make setup` installs the Python packages of requirements.txt, and `.ci/run`
 calls both commands and prints the open items. `make pending` prints them on
-their own. A clean clone of 7579ab5 passed `.ci/run` in 22 minutes on eight
-cores, with an empty HOME, ending in SIGNOFF OPEN.
+their own. The sign-off of the tree committed as daff866 (`make signoff`,
+both configurations) took 17 minutes on eight cores with the crossings run
+beside it.
 
 The project needs these tools:
 
@@ -86,22 +129,24 @@ The project needs these tools:
 |---|---|
 | `signoff` | the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending). |
 | ngspice 45 | every simulation |
-| SKY130 under `$PDK_ROOT` | the device models (sky130A, libs.tech/combined) |
-| Python 3.11 | sizing scripts, post scripts and tests (numpy, spicelib, matplotlib, pytest) |
+| SKY130 under `$PDK_ROOT` | the device models (sky130A, libs.tech/combined) and the rule decks |
+| Magic, netgen, KLayout | DRC, LVS and extraction of the drawn core, run by `signoff` |
+| Python 3.11 | sizing scripts, post scripts, the layout script and tests (numpy, spicelib, gdstk, matplotlib, pytest) |
 
 Raw files are read with spicelib's `RawRead` in its ngspice dialect
 (urbos/rawfile.py). The noise bench writes ASCII raw files and its post
 script reads them directly, because RawRead took minutes and gigabytes on a
 noise raw file of 7,750 vectors.
 
-The configuration carries one planted fault (tests/faults), a patch that
-wires the Miller capacitors past their nulling resistors. The faults check
-applies it to a copy of the project and requires the row phase_margin to
-fail. Without it the hold loop keeps 65 to 74 degrees over the corners, and
-with it 42.5 degrees at tt and 45.7 degrees at ss_hot (loop bench on a
-patched copy, outside CI).
+The configurations carry two planted faults (tests/faults), each a patch
+that the faults check applies to a copy of the project. In
+signoff/urbos.toml the Miller capacitors are wired past their nulling
+resistors, and the row phase_margin must fail (44 degrees at tt in a
+patched copy, outside CI). In signoff/sh_core.toml one array unit's top
+plate is left off its X finger, the layout is drawn again, and LVS must
+fail.
 
-## 4 Repository
+## 6 Repository
 
 The repository is laid out as in the following table.
 
@@ -110,7 +155,8 @@ The repository is laid out as in the following table.
 | circuits/ | one SPICE subcircuit per block, the top level urbos_sha.sp, the next-stage load |
 | benches/ | ngspice decks with their post scripts |
 | design/ | gm/ID and delay table sweeps, sizing scripts |
+| layout/ | the core's layout script and its plotting script |
 | urbos/ | measurement, raw-file reading and kit headers (Python) |
-| signoff/ | configuration, the locked limits copy, the pending list |
-| tests/ | pytest tests, their cases and the planted fault |
-| doc/ | design review, design notes and the results-table script |
+| signoff/ | configurations, the locked limits copy, the pending list, the crossings configuration |
+| tests/ | pytest tests, their cases and the planted faults |
+| doc/ | design review, design notes, crossings, the layout picture and the table scripts |
