@@ -119,9 +119,9 @@ The second runs the tests.
 
 `make setup` installs the Python packages of requirements.txt, and `.ci/run`
 calls both commands and prints the open items. `make pending` prints them on
-their own. The sign-off of the tree committed as daff866 (`make signoff`,
-both configurations) took 17 minutes on eight cores with the crossings run
-beside it.
+their own. A clean clone of c7bab27 passed `.ci/run` in 13 minutes on
+eight cores, with an empty HOME, ending in SIGNOFF PASS for sh_core and
+SIGNOFF OPEN for urbos.
 
 The project needs these tools:
 
