@@ -25,7 +25,6 @@ CASCODE_GATE = 0.15                 # vbc at tt, splits the pair and cascode hea
 CASCODE_GATE_UNITS = 5
 CASCODE_GATE_CAP = 2e-12            # F, MIM from vbc to vss
 CASCODE_COUPLING = 6.2e-12          # F, gate capacitance of the OTA's two cascodes
-MIM_AREA_CAP, MIM_EDGE = 2e-15, 0.15
 RCG_END, RCG_PER_UM = 963.0, 995.0  # res_high_po_0p35 at tt: ohm, ohm/um (op of the kit cell)
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
@@ -42,7 +41,7 @@ cascode_gate_a = CASCODE_GATE_UNITS * REFERENCE_A
 cascode_gate_l = max(0.5, gmid.round_to((CASCODE_GATE / cascode_gate_a - RCG_END) / RCG_PER_UM, 0.5))
 cascode_gate_r = RCG_END + RCG_PER_UM * cascode_gate_l
 cascode_gate_v = cascode_gate_a * cascode_gate_r
-cascode_cap_side = gmid.round_to((CASCODE_GATE_CAP / MIM_AREA_CAP) ** 0.5 - MIM_EDGE, 0.01)
+cascode_cap_side = gmid.mim_side(CASCODE_GATE_CAP)
 
 for corner in CORNERS:
     vbp = at_density("pfet_01v8", PMOS_REFERENCE[1], REFERENCE_A / PMOS_REFERENCE[0], corner)

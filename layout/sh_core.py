@@ -52,24 +52,14 @@ def snap(value):
 # ----------------------------------------------------------------------------
 def read_subckt(path, name):
     """{instance: (nets, model, w, l)} of one subcircuit."""
+    found = netlist.instances(path).get(name, {})
     devices = {}
-    inside = False
-    for line in netlist.logical_lines(Path(path).read_text()):
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = words[1] == name
+    for instance, (nets, model, params) in found.items():
+        if instance[0].lower() != "x":
             continue
-        if words[0].lower().startswith(".ends"):
-            inside = False
-            continue
-        if not inside or words[0][0].lower() != "x":
-            continue
-        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        positional = [word for word in words[1:] if "=" not in word]
-        model = positional[-1]
         w = float(params["w"]) if "w" in params else None
         l = float(params["l"]) if "l" in params else None
-        devices[words[0]] = (positional[:-1], model, w, l)
+        devices[instance] = (nets, model, w, l)
     if not devices:
         raise SystemExit(f"no subcircuit {name} in {path}")
     return devices

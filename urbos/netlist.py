@@ -21,8 +21,8 @@ def logical_lines(text):
     return lines
 
 
-def subcircuits(path):
-    """{subckt name: {instance name: (model, {param: value text})}}."""
+def instances(path):
+    """{subckt name: {instance name: (nets, model, {param: value text})}}."""
     result = {}
     current = None
     for line in logical_lines(Path(path).read_text()):
@@ -37,8 +37,14 @@ def subcircuits(path):
             params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             positional = [word for word in words[1:] if "=" not in word]
             model = positional[-1] if positional else ""
-            result[current][words[0]] = (model, params)
+            result[current][words[0]] = (positional[:-1], model, params)
     return result
+
+
+def subcircuits(path):
+    """{subckt name: {instance name: (model, {param: value text})}}."""
+    return {name: {instance: (model, params) for instance, (_, model, params) in found.items()}
+            for name, found in instances(path).items()}
 
 
 def kit_devices(instances):
