@@ -58,6 +58,7 @@ def main(argv):
     axes.set_ylabel("um")
     axes.set_title(f"{top.name}, {x1 - x0:.1f} um by {y1 - y0:.1f} um")
     axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
+    figure.text(0.01, 0.01, f"drawn by layout/plot.py from {argv[1]}", fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(argv[2])
     return 0
