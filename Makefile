@@ -6,6 +6,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TABLES  := build/tables/tt/inverter.csv
 
+include model/model.mk
+
 .PHONY: all setup tables sizes layout plots signoff test pending crossings clean
 
 all: signoff
@@ -50,12 +52,12 @@ plots: layout
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
-signoff: sizes layout
+signoff: sizes layout model
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: sizes
+test: sizes model
 	$(PYTHON) -m pytest -q tests
 
 pending:
