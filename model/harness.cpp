@@ -171,7 +171,7 @@ std::vector<std::string> split(const std::string& text, char separator) {
 // ----------------------------------------------------------------------------
 // A record `sine:FREQUENCY:AMPLITUDE:PERIODS:STEP` is made here line by line,
 // because a long record at a 10 ps step runs to millions of text lines. The
-// lines equal those of urbos/sha_model.sine_record with vin at 0.9 V.
+// lines equal those of urbos/sha_model.sine_record with a 0.9 V offset.
 constexpr double kMid = 0.9;
 constexpr double kPi = 3.14159265358979323846;
 
