@@ -8,7 +8,7 @@ TABLES  := build/tables/tt/inverter.csv
 
 include model/model.mk
 
-.PHONY: all setup tables sizes layout plots signoff test pending crossings clean
+.PHONY: all setup tables sizes layout plots signoff test pending crossings fault-model records schematic clean
 
 all: signoff
 
@@ -70,6 +70,25 @@ pending:
 crossings: sizes
 	@status=0; signoff run signoff/crossings/crossings.toml || status=$$?; \
 	$(PYTHON) doc/crossings_table.py "$$(git rev-parse --short HEAD)"; exit $$status
+
+# ----------------------------------------------------------------------------
+# Model figures outside CI
+# ----------------------------------------------------------------------------
+# The model bench at tt with the planted Miller fault, to show the fitted
+# parameters and the model's SFDR moving with it.
+fault-model: sizes layout model
+	rm -rf build/faults/miller && mkdir -p build/faults/miller/circuits
+	cp circuits/ota.sp build/faults/miller/circuits/ota.sp
+	patch -s -d build/faults/miller -p1 < tests/faults/miller_capacitors_doubled.patch
+	signoff sim signoff/faults/miller_model.toml model --corner tt --out build/faults/miller/run
+
+# The whole front end with the core's schematic, for the datasheet.
+schematic: sizes model
+	signoff run signoff/schematic/urbos_schematic.toml
+
+# Long records on the model with the parameters of the last whole sign-off run.
+records: model
+	$(PYTHON) -m urbos.long_records --run build/signoff/urbos --out build/model/records
 
 clean:
 	rm -rf build

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def rows():
     """Every [[spec]] row of the configuration and its included limits."""
     found = []
-    for name in ("signoff/urbos.limits.toml", "signoff/urbos.toml"):
+    for name in ("signoff/urbos.limits.toml", "signoff/common/urbos_benches.toml"):
         with open(ROOT / name, "rb") as handle:
             found += tomllib.load(handle).get("spec", [])
     return found
