@@ -45,9 +45,14 @@ build/gds/sh_core.gds: layout/sh_core.py circuits/sh_core.sp circuits/bootstrap_
 	@mkdir -p build/gds
 	$(PYTHON) layout/sh_core.py --out $@
 
-# The layout's picture in doc/ is committed, so it is remade only on demand.
+# The pictures in doc/ are committed, so they are remade only on demand, from
+# the last whole sign-off run and its long records. LABEL names that run, for
+# example make plots LABEL="sign-off run at 5c390fe".
 plots: layout
+	@test -n "$(LABEL)" || { echo "plots: LABEL must name the sign-off run" >&2; exit 1; }
 	$(PYTHON) layout/plot.py build/gds/sh_core.gds doc/sh_core_layout.png
+	$(PYTHON) doc/datasheet_plots.py --run build/signoff/urbos --label "$(LABEL)" \
+	  --sweeps build/model/records --out doc
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

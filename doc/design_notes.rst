@@ -360,3 +360,95 @@ configuration, and mended in layout/sh_core.py.
        0.33 um of well enclosure.
    * - 1 fF from grs into xn
      - XCRS sat beside the xn trunk. Centred, it couples 0.2 fF.
+
+5. Real-number model
+====================
+
+5.1 Model SFDR 6 dB under the transistors at tt
+-----------------------------------------------
+
+The first fit of the model bench took the OTA's term of the charge equation
+from the OTA input read at the end of each hold, and the model's SFDR read
+87.0 dB at tt against 93.1 dB on the transistors. Played back through the
+model, the ramp run's own input missed the transistors' held values by up to
+36 uV in a pattern that followed the ramp's direction, because the OTA input
+at the end of hold also carries a part that follows the input's direction
+and not the output. The fit now takes that term from the fitted OTA curve, as
+the model evaluates it. The attempts are listed in the following table, each
+from the model bench at tt and at the slow and fast corners (extracted core,
+development runs before 5c390fe).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Model against transistors
+   * - Lag from ramps that start away from the level, OTA term from the
+       measured OTA input
+     - 87.0 against 93.1 dB at tt (6.1 dB), 77.2 against 79.6 dB at ss_hot,
+       81.1 against 79.0 dB at ss_cold, 93.1 against 90.2 dB at ff_cold
+   * - OTA term from the fitted curve, plus a term in the square of the
+       slope read from ramps against a DC period at each level (applied to
+       the model's samples in Python, not built)
+     - 92.7 against 93.1 dB at tt, 78.2 against 79.6 dB at ss_hot. Not
+       built, because it moved ss_hot from 0.04 to 1.4 dB and needs 13 more
+       periods of the whole circuit at each corner
+   * - OTA term from the fitted curve (built)
+     - 91.3 against 93.1 dB at tt, 79.7 against 79.6 dB at ss_hot, 81.6
+       against 79.0 dB at ss_cold, 91.3 against 90.2 dB at ff_cold
+
+A tighter tolerance (reltol 1e-5) moved neither the ramp run's time
+constants nor, by more than 0.7 dB, the transistors' SFDR at tt.
+
+5.2 Held value that follows the input during hold
+-------------------------------------------------
+
+With the input held at a level through track and stepped to another level in
+hold, the held value at ss_hot moved by up to 17 uV when the hold-phase input
+was 0.15 V, and by under 3 uV at tt. The model has no such term. It is small
+against the 79 uV second harmonic at ss_hot, and the model bench's agreement
+row includes it.
+
+5.3 Hold that ends in the next period
+-------------------------------------
+
+The end of hold, read 0.2 ns before phi2 falls, lies 50.1 ns after the clk
+rising edge that starts its track, so it fell outside the first model's
+period window. The model now times the hold from its sampling edge.
+
+5.4 Start-up in the static run
+------------------------------
+
+The first static run began without initial conditions, and its first levels
+carried the output common mode's start-up (210 mV off vcm). The run now
+starts from the trim bench's initial conditions and three periods of
+pre-roll.
+
+5.5 Model noise state left at zero
+----------------------------------
+
+Verilator sees no rising edge on the first eval(), so the model's reset tick
+was skipped and its noise generator stayed at zero, which gave a constant
+1.7 mV offset in place of noise. The harness now evaluates once with the step
+clock low before the reset tick.
+
+5.6 Phase margin beyond the two-pole form
+-----------------------------------------
+
+With the planted Miller fault the loop bench read 91.7 degrees, which the
+model's loop K/(s(1 + s/p)) cannot take. A margin above 89 degrees is modelled
+as 89 degrees, which settles as a single pole, and the bench says so.
+
+5.7 Model agreement with the schematic core
+-------------------------------------------
+
+The run of `make schematic` at 5c390fe fitted the model on the whole circuit
+with the core's schematic and read a difference of 3.03, 3.28, 6.32 and
+1.51 dB at tt, ss_hot, ss_cold and ff_cold, the model's SFDR above the
+transistors' at the first three. The same fit agrees within 2.6 dB with the
+core extracted, where the locked row is judged. The model has no term for
+the square of the input slope at the sampling edge (section 5.1) or for the
+input during hold (section 5.2), and which of them sets the larger
+difference on the schematic core was not separated. The miss stands in
+signoff/pending.

@@ -96,6 +96,8 @@ def main(argv):
         values = [(where, value) for where, value, _, _ in measured.get(row["name"], [])]
         picked = worst(row, values)
         source = ", ".join(sorted({netlist for *_, netlist in measured.get(row["name"], [])})) or "-"
+        if row["figure"].startswith("model.") and source != "-":
+            source = f"model figure, fitted from and compared with the whole circuit ({source})"
         value, where = (f"{picked[1]:.4g}", picked[0]) if picked else ("-", "-")
         print(f"| {row['name']} | {limit_text(row)} {row.get('unit', '')} | {value} | {where} | "
               f"{status(row, picked[1] if picked else None)} | {source} | {label} |")

@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# doc/datasheet_tables.py  datasheet result tables from sign-off runs
+# ----------------------------------------------------------------------------
+"""Write doc/datasheet_results.rst from the runs that made the figures.
+
+Usage: python3 doc/datasheet_tables.py --revision REV [--extracted FOLDER]
+       [--schematic FOLDER] [--records FOLDER] > doc/datasheet_results.rst
+"""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import results_table  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+MODEL_FIGURES = ("transistor_sfdr_db", "model_sfdr_db", "sfdr_error_db", "settling_error_uv",
+                 "loop_crossover_mhz", "slew_v_per_us", "lag_spread_ps")
+
+
+class TableError(RuntimeError):
+    """A run folder that cannot give its table."""
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+def values(folder):
+    table = Path(folder) / "spec" / "values.csv"
+    if not table.is_file():
+        raise TableError(f"{table} is missing")
+    measured = {}
+    with open(table) as handle:
+        for entry in csv.DictReader(handle):
+            try:
+                value = float(entry["value"])
+            except ValueError as error:
+                raise TableError(f"{table}: {entry}") from error
+            measured.setdefault(entry["row"], []).append((entry["where"], value))
+    return measured
+
+
+def model_figures(folder):
+    """Figures the model bench printed at each corner."""
+    found = {}
+    for corner in CORNERS:
+        log = Path(folder) / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise TableError(f"{log} is missing")
+        text = log.read_text()
+        figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", text, re.MULTILINE))
+        missing = [name for name in MODEL_FIGURES if name not in figures]
+        if missing:
+            raise TableError(f"{log} lacks {', '.join(missing)}")
+        found[corner] = {name: float(figures[name]) for name in MODEL_FIGURES}
+    return found
+
+
+def records(folder):
+    """Long-record summaries and sweeps of the model, per corner."""
+    found = {}
+    for corner in CORNERS:
+        summary = Path(folder) / f"{corner}_summary.csv"
+        sweep = Path(folder) / f"{corner}_frequency.csv"
+        if not summary.is_file() or not sweep.is_file():
+            raise TableError(f"the long records of {corner} are missing in {folder}")
+        with open(summary) as handle:
+            figures = {entry["figure"]: entry["value"] for entry in csv.DictReader(handle)}
+        with open(sweep) as handle:
+            points = list(csv.DictReader(handle))
+        if not figures or not points:
+            raise TableError(f"the long records of {corner} are empty")
+        found[corner] = (figures, points)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+def conditions(row):
+    parts = []
+    corners = row.get("corners")
+    parts.append("tt" if corners == ["tt"] else "four corners" if not corners else ", ".join(corners))
+    if "samples" in row:
+        parts.append(f"{row['samples']} mismatch samples")
+    for name, setting in row.get("at", {}).items():
+        parts.append(f"{name} {', '.join(str(item) for item in setting)}")
+    return ", ".join(parts)
+
+
+def list_table(header, body, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
+    for cells in [header] + body:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_table(folder, run):
+    measured = values(folder)
+    body = []
+    for row in results_table.rows():
+        found = measured.get(row["name"], [])
+        picked = results_table.worst(row, found)
+        if row["name"] == "model_agreement":
+            continue
+        value = f"{picked[1]:.4g} {row.get('unit', '')}".strip() if picked else "not measured"
+        where = picked[0] if picked else "-"
+        body.append([row["about"], conditions(row),
+                     f"{results_table.limit_text(row)} {row.get('unit', '')}".strip(),
+                     value, where, results_table.status(row, picked[1] if picked else None), run])
+    return list_table(["Parameter", "Conditions", "Limit", "Worst", "Corner", "Status", "Run"], body,
+                      (30, 14, 11, 10, 10, 10, 15))
+
+
+def model_table(extracted, schematic, folder_records, run, schematic_run):
+    figures = model_figures(extracted)
+    against_schematic = model_figures(schematic)
+    long = records(folder_records)
+    body = []
+
+    def worst_of(name, pick):
+        corner = pick(CORNERS, key=lambda item: figures[item][name])
+        return figures[corner][name], corner
+
+    value, corner = worst_of("sfdr_error_db", max)
+    body.append(["Difference between the model's SFDR and the transistors' on the sfdr bench's record",
+                 "four corners, 9.0625 MHz, 64 samples", "at most 3 dB", f"{value:.3g} dB", corner,
+                 "met" if value <= 3 else "not met", run])
+    corner = max(CORNERS, key=lambda item: against_schematic[item]["sfdr_error_db"])
+    value = against_schematic[corner]["sfdr_error_db"]
+    body.append(["The same difference with the core's schematic, parameters fitted on that circuit",
+                 "four corners, 9.0625 MHz, 64 samples", "at most 3 dB", f"{value:.3g} dB", corner,
+                 "met" if value <= 3 else "not met", schematic_run])
+    value, corner = worst_of("model_sfdr_db", min)
+    body.append(["Model SFDR on the sfdr bench's record, noise off", "four corners, 9.0625 MHz, 64 samples",
+                 "at least 64 dB", f"{value:.4g} dB", corner, "met" if value >= 64 else "not met", run])
+    value, corner = worst_of("settling_error_uv", max)
+    body.append(["Model settling error after a 1.6 V step, against an ideally fast loop",
+                 "four corners", "at most 750 uV", f"{value:.3g} uV", corner,
+                 "met" if value <= 750 else "not met", run])
+
+    corner = min(CORNERS, key=lambda item: float(long[item][0]["sfdr_noise_off_db"]))
+    value = float(long[corner][0]["sfdr_noise_off_db"])
+    body.append(["SFDR of a 4096-point record, noise off", "four corners, 9.0674 MHz, 0.75 V",
+                 "at least 64 dB", f"{value:.4g} dB", corner, "met" if value >= 64 else "not met",
+                 f"long records, {run}"])
+    corner = min(CORNERS, key=lambda item: float(long[item][0]["sndr_db"]))
+    value = float(long[corner][0]["sndr_db"])
+    body.append(["SNDR of a 4096-point record, noise from the noise bench's estimate",
+                 "four corners, 9.0674 MHz, 0.75 V", "reported", f"{value:.4g} dB", corner, "reported",
+                 f"long records, {run}"])
+    worst_sweep = min(((float(point["sfdr_db"]), float(point["frequency_hz"]), corner)
+                       for corner in CORNERS for point in long[corner][1]))
+    body.append(["SFDR against input frequency, noise on", "four corners, 0.5 to 9.95 MHz, 0.75 V",
+                 "at least 64 dB", f"{worst_sweep[0]:.4g} dB at {worst_sweep[1] / 1e6:.2f} MHz", worst_sweep[2],
+                 "met" if worst_sweep[0] >= 64 else "not met", f"long records, {run}"])
+    return list_table(["Parameter", "Conditions", "Limit", "Worst", "Corner", "Status", "Run"], body,
+                      (30, 14, 11, 10, 10, 10, 15))
+
+
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--revision", required=True)
+    parser.add_argument("--extracted", default=str(ROOT / "build" / "signoff" / "urbos"))
+    parser.add_argument("--schematic", default=str(ROOT / "build" / "signoff" / "urbos_schematic"))
+    parser.add_argument("--records", default=str(ROOT / "build" / "model" / "records"))
+    args = parser.parse_args()
+
+    extracted_run = f"sign-off run at {args.revision}"
+    schematic_run = f"schematic run at {args.revision}"
+    try:
+        extracted = transistor_table(args.extracted, extracted_run)
+        schematic = transistor_table(args.schematic, schematic_run)
+        model = model_table(args.extracted, args.schematic, args.records, extracted_run, schematic_run)
+    except (TableError, KeyError, ValueError) as error:
+        sys.stderr.write(f"datasheet_tables: {error}\n")
+        return 1
+
+    print(".. Generated by doc/datasheet_tables.py from the runs named in each table; "
+          "do not edit by hand.\n")
+    print("Extracted core\n--------------\n")
+    print("The following table gives every row on transistors with sh_core extracted from its "
+          "layout and the other blocks as schematics (`signoff run signoff/urbos.toml`).\n")
+    print(extracted)
+    print("Schematic core\n--------------\n")
+    print("The following table gives the same rows with the core's schematic "
+          "(`make schematic`).\n")
+    print(schematic)
+    print("Model\n-----\n")
+    print("The following table gives the real-number model's figures, with parameters that the "
+          "model bench fitted at each corner in the extracted run, and the long records made from "
+          "those parameters (`make records`). These are model figures.\n")
+    print(model)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -34,35 +34,38 @@ sampling core extracted by Magic (capacitance only) and the other blocks as
 schematic netlists with junction areas and estimated wire loads between the
 blocks, simulated through the bench harness. The sign-off command labels
 such mixed runs "schematic" in its own tables; the sampling core in them is
-the extracted layout. The real-number model does not exist yet. The table
-was made by `python3 doc/results_table.py RUN` from the run named in its last
-column.
+the extracted layout. The row model_agreement is a model figure: the
+difference between the SFDR of the real-number model, with parameters fitted
+at that corner, and the SFDR of the same record on the whole circuit. The
+table was made by `python3 doc/results_table.py RUN` from the run named in
+its last column.
 
 | Row | Limit | Worst | Corner | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typical | at most 16 mV | 1.314 | tt | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| function | at most 16 mV | 1.38 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| settling | at most 0.75 mV | 0.0571 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| sfdr | at least 64 dB | 78.97 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| sfdr_stretch | at least 70 dB | 78.97 | ss_cold | stretch, met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| noise | at most 250 uV | 349.1 | ss_hot | not met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| offset_trimmed | at most 1 mV | 0.385 | tt sample 17 | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| offset_untrimmed | reported mV | 14.31 | tt sample 11 | reported | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| offset_drift | at most 1.5 mV | 2.823 | tt sample 10 | stretch, not met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| trim_range | at least 4 codes | 12 | tt sample 11 | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| gain_error | at least -0.5, at most 0.5 % | -0.0426 | tt sample 10 | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| phase_margin | at least 55 deg | 64.78 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| cm_phase_margin | at least 45 deg | 82.4 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| startup | at most 16 mV | 8.479 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| power | at most 6.5 mW | 4.231 | tt | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| model_agreement | at most 3 dB | - | - | not measured | - | signoff run at daff866 |
-| x_common_mode | at most 100 mV | 87.04 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| output_common_mode | at most 30 mV | 25.71 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| switch_stress | at most 1.98 V | 1.969 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
-| trim_end_phase_margin | at least 55 deg | 66.9 | tt code=0 | met | extracted sh_core, other blocks schematic | signoff run at daff866 |
+| function_typical | at most 16 mV | 1.314 | tt | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| function | at most 16 mV | 1.38 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| settling | at most 0.75 mV | 0.0571 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| sfdr | at least 64 dB | 78.97 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| sfdr_stretch | at least 70 dB | 78.97 | ss_cold | stretch, met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| noise | at most 250 uV | 349.1 | ss_hot | not met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| offset_trimmed | at most 1 mV | 0.385 | tt sample 17 | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| offset_untrimmed | reported mV | 14.31 | tt sample 11 | reported | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| offset_drift | at most 1.5 mV | 2.823 | tt sample 10 | stretch, not met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| trim_range | at least 4 codes | 12 | tt sample 11 | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| gain_error | at least -0.5, at most 0.5 % | -0.0426 | tt sample 10 | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| phase_margin | at least 55 deg | 64.78 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| cm_phase_margin | at least 45 deg | 82.4 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| startup | at most 16 mV | 8.479 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| power | at most 6.5 mW | 4.231 | tt | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| model_agreement | at most 3 dB | 2.597 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| x_common_mode | at most 100 mV | 87.04 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| output_common_mode | at most 30 mV | 25.71 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| switch_stress | at most 1.98 V | 1.969 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| trim_end_phase_margin | at least 55 deg | 66.9 | tt code=0 | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
 
 The rows switch_stress, x_common_mode, output_common_mode and
-trim_end_phase_margin are the project's own. Rows that are not met stand in
+trim_end_phase_margin are the project's own. The datasheet (doc/datasheet.rst)
+gives the same rows with the core's schematic and the model's figures. Rows that are not met stand in
 signoff/pending with their figure and reason, so the run ends in SIGNOFF
 OPEN, not PASS. The noise row is open after the attempts recorded in
 doc/design_notes.rst (section 2.4): the lowest estimate reached, 250.7 uV at
@@ -72,8 +75,9 @@ design keeps the OTA that meets every other row.
 The sfdr bench also prints the CPU time of one clock period of the whole
 circuit (cpu_s_per_period): 4.6 to 4.8 s over the corners in the run at
 daff866, with the core extracted and eight simulations sharing eight cores,
-against the 4 s aimed at. SFDR in that run was 93.3 dB at tt and 79.0 dB at
-ss_cold.
+against the 4 s aimed at. The run at 5c390fe read 7.6 to 8.5 s because a
+second whole run (`make schematic`) shared the machine with it, so its CPU
+times are not comparable.
 
 ## 3 Layout of the core
 
@@ -107,7 +111,48 @@ except noise, which is open at the sign-off corners too, and the stress
 row, which read 1.9802 V at ff with 1.89 V, -40 C and high passives. Both
 stand in signoff/pending.
 
-## 5 Building and testing
+## 5 Real-number model
+
+model/urbos_sha.sv is a real-number SystemVerilog model of the whole front
+end. Verilator builds it with the harness model/harness.cpp (`make model`),
+which reads an input record (or generates a sine) and writes the held
+samples. The model tracks the input through a lag whose time constant follows
+the input, samples at the falling edge of phi1e, solves the charge equation
+with Cs/Ch, the feedback factor and the OTA's transfer over its output, and
+settles through a two-pole loop with slewing. A seeded source adds the
+sampled noise. tests/test_model.py checks it against closed forms.
+
+The model bench (urbos/model_fit.py, bench model in the configuration) fits
+the parameters at each corner from its own transistor runs (the loop and
+noise benches, and ramps through 13 input levels at the sampling edge),
+runs the sfdr bench's record on the model and on the whole circuit, and
+prints both SFDRs and their difference. The following table gives the run at
+5c390fe, with sh_core extracted. These are model figures beside the
+transistors' SFDR.
+
+| Corner | Transistors | Model | Difference | Fitted crossover |
+|---|---|---|---|---|
+| tt | 93.08 dB | 91.33 dB | 1.75 dB | 96.55 MHz |
+| ss_hot | 79.65 dB | 79.69 dB | 0.04 dB | 79.76 MHz |
+| ss_cold | 78.97 dB | 81.56 dB | 2.60 dB | 125.23 MHz |
+| ff_cold | 90.21 dB | 91.30 dB | 1.09 dB | 121.85 MHz |
+
+With the core's schematic in place of its layout (`make schematic`, run at
+5c390fe), the difference reads 1.51 to 6.32 dB and misses 3 dB at tt, ss_hot
+and ss_cold. The model has no term for the square of the input slope at the
+sampling edge or for the input during hold (doc/design_notes.rst, section 5),
+and which of them sets the larger difference on the schematic core was not
+separated. That miss stands in signoff/pending.
+
+`make records` runs the 4096-point spectra and the input-frequency and
+amplitude sweeps on the model with the parameters of the last whole sign-off
+run, and doc/long_records.rst records them (model figures). `make
+fault-model` runs the model bench at tt with the planted Miller fault below.
+At 5c390fe it fitted a crossover of 53.22 MHz in place of 96.55 MHz and a
+phase margin of 91.7 degrees, and the model's SFDR fell from 91.33 to 83.29
+dB while the transistors' fell from 93.08 to 79.67 dB.
+
+## 6 Building and testing
 
 Two commands do all the set-up on a fresh machine. The first builds
 everything from source (the kit's gm/ID and delay tables, the sizes, the
@@ -131,6 +176,7 @@ The project needs these tools:
 | ngspice 45 | every simulation |
 | SKY130 under `$PDK_ROOT` | the device models (sky130A, libs.tech/combined) and the rule decks |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the drawn core, run by `signoff` |
+| Verilator 5 and g++ | the real-number model and its harness |
 | Python 3.11 | sizing scripts, post scripts, the layout script and tests (numpy, spicelib, gdstk, matplotlib, pytest) |
 
 Raw files are read with spicelib's `RawRead` in its ngspice dialect
@@ -138,15 +184,18 @@ Raw files are read with spicelib's `RawRead` in its ngspice dialect
 script reads them directly, because RawRead took minutes and gigabytes on a
 noise raw file of 7,750 vectors.
 
-The configurations carry two planted faults (tests/faults), each a patch
+The configurations carry three planted faults (tests/faults), each a patch
 that the faults check applies to a copy of the project. In
 signoff/urbos.toml the Miller capacitors are wired past their nulling
-resistors, and the row phase_margin must fail (44 degrees at tt in a
-patched copy, outside CI). In signoff/sh_core.toml one array unit's top
-plate is left off its X finger, the layout is drawn again, and LVS must
-fail.
+resistors, and the row phase_margin must fail (43.5 degrees at ff_cold in
+the run at 5c390fe). Also in signoff/urbos.toml both Miller capacitors are
+drawn at twice their width, and the row settling must fail (7.83 mV at
+ss_hot in the run at 5c390fe, three corners over the limit). The same fault
+moves the model's fitted parameters and SFDR (section 5). In signoff/sh_core.toml one array
+unit's top plate is left off its X finger, the layout is drawn again, and
+LVS must fail.
 
-## 6 Repository
+## 7 Repository
 
 The repository is laid out as in the following table.
 
@@ -154,9 +203,10 @@ The repository is laid out as in the following table.
 |---|---|
 | circuits/ | one SPICE subcircuit per block, the top level urbos_sha.sp, the next-stage load |
 | benches/ | ngspice decks with their post scripts |
+| model/ | the real-number SystemVerilog model, its Verilator harness and make rules |
 | design/ | gm/ID and delay table sweeps, sizing scripts |
 | layout/ | the core's layout script and its plotting script |
-| urbos/ | measurement, raw-file reading and kit headers (Python) |
-| signoff/ | configurations, the locked limits copy, the pending list, the crossings configuration |
+| urbos/ | measurement, raw-file reading, kit headers, the trim procedure, the model bench and the long records (Python) |
+| signoff/ | configurations, the locked limits copy, the pending list, the shared benches, the crossings, schematic and fault-model configurations |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design notes, crossings, the layout picture and the table scripts |
+| doc/ | datasheet, design review, design notes, crossings, long records, the pictures and the scripts that make their tables and plots |
