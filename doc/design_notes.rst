@@ -289,6 +289,43 @@ The vbcm diode XDC went from 6.5 to 6.1 um, which lowers vbcm and raises
 the output common mode by about 5 mV. The function bench then read 25.7 mV
 at ff_cold and 15.7 to 21.6 mV at the other corners.
 
+2.9 Trimmed offset drifting with temperature
+--------------------------------------------
+
+The trim unit is a fixed share of the 20 uA bench current, so its
+correction at the input, about I/gm1, rises by about 30 % from -40 C to
+85 C, and a sample trimmed at 27 C drifts by about 16 % of its correction.
+The stretch row offset_drift reads 2.82 mV against 1.5 mV. The attempt is
+recorded in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - Unit from a 1/12 replica of the OTA's input stage at the pair's
+       density, its gates held 112.5 mV apart by a divider of like poly
+       units, the difference of its drain currents setting the DAC diodes
+       (d09fa07)
+     - In an operating-point check the unit over gm1 moved by -1.4 % at
+       -40 C and +0.6 % at 85 C, against -16 % and +14 % before. The trim
+       bench at tt read 1.06 mV of drift over 20 samples in a development
+       run, and 0.55 mV with the core's schematic in the run of `make
+       schematic` at d09fa07. The sign-off run at d09fa07 then read 2.22 to
+       2.75 V on the DAC's unit and steering devices in the stress bench's
+       supply-ramp case at every corner, against 1.98 V, because the
+       replica's difference current is not yet set while the supply rises
+       and the unit nodes float. Withdrawn.
+
+The failures met on the way were a diode bank drawn as one wide device in a
+first deck, which doubled the unit current through the narrow-width effect
+(the bank is built from separate 1.06/4 units), and 2 to 3 % of temperature
+error in the copied difference with 1 or 2 um nmos units, whose drain
+followed itrim over 0.19 V (4 um units hold it within 0.7 %). A unit that
+follows gm1 must also keep its nodes tied while the supply ramps, for
+example with a start-up sink that hands over to the replica.
+
 3. Testbenches
 ==============
 
