@@ -73,11 +73,11 @@ ss_hot with the core extracted, cost the output common-mode row, and the
 design keeps the OTA that meets every other row.
 
 The sfdr bench also prints the CPU time of one clock period of the whole
-circuit (cpu_s_per_period): 4.6 to 4.8 s over the corners in the run at
-daff866, with the core extracted and eight simulations sharing eight cores,
-against the 4 s aimed at. The run at 5c390fe read 7.6 to 8.5 s because a
-second whole run (`make schematic`) shared the machine with it, so its CPU
-times are not comparable.
+circuit (cpu_s_per_period). In the clean-clone CI run of b6ae976, with the
+core extracted and the runs sharing eight cores, it read 3.46 to 3.95 s over
+the corners, within the 4 s aimed at. The run at 5c390fe read 7.6 to 8.5 s
+because a second whole run (`make schematic`) shared the machine with it, so
+its CPU times are not comparable.
 
 ## 3 Layout of the core
 
@@ -164,7 +164,7 @@ The second runs the tests.
 
 `make setup` installs the Python packages of requirements.txt, and `.ci/run`
 calls both commands and prints the open items. `make pending` prints them on
-their own. A clean clone of c7bab27 passed `.ci/run` in 13 minutes on
+their own. A clean clone of b6ae976 passed `.ci/run` in 19 minutes on
 eight cores, with an empty HOME, ending in SIGNOFF PASS for sh_core and
 SIGNOFF OPEN for urbos.
 
