@@ -24,11 +24,16 @@ def cpu_seconds(log):
     return float(found[-1])
 
 
-def main():
-    held = record.samples(record.load("sfdr.raw"), record.supply(), start=PREROLL)
+def sfdr_db(traces, vdd):
+    """SFDR of the last SAMPLES held samples after the pre-roll."""
+    held = record.samples(traces, vdd, start=PREROLL)
     if held.held.size < SAMPLES:
         raise measure.MeasurementError(f"only {held.held.size} held samples, {SAMPLES} expected")
-    print(f"sfdr_db = {measure.sfdr_db(held.held[-SAMPLES:], CYCLES):.3f}")
+    return measure.sfdr_db(held.held[-SAMPLES:], CYCLES)
+
+
+def main():
+    print(f"sfdr_db = {sfdr_db(record.load('sfdr.raw'), record.supply()):.3f}")
     log = record.run_folder() / "run.log"
     print(f"cpu_s_per_period = {cpu_seconds(log) / PERIODS:.3f}")
     return 0

@@ -19,18 +19,16 @@ import numpy as np
 from urbos import measure, rawfile, record, sha_model
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import sfdr_post  # noqa: E402
 
 LEVELS = np.round(np.arange(0.15, 1.6501, 0.125), 4)
 PREROLL = 3
 RAMP_SLOPE = 0.04e9
 RAMP_CENTRE = 25.6e-9
 RAMP_HALF = 5e-9
-SFDR_SAMPLES = 64
-SFDR_CYCLES = 29
 SFDR_FREQUENCY = 9.0625e6
 SFDR_AMPLITUDE = 0.75
-SFDR_PERIODS = 67
-SFDR_PREROLL = 3
 MODEL_STEP = 10e-12
 SETTLING_STEPS = 4
 BETA_RANGE = (0.3, 0.55)
@@ -147,12 +145,13 @@ def sampling_fit(where, vdd, inv_beta):
     # because the OTA input read at the end of hold also carries a part that
     # follows the input's direction and not the output.
     charge = output - inv_beta * np.polynomial.polynomial.polyval(output, otacurve)
-    columns = [ideal ** power for power in range(4)] + [slope * ideal ** power for power in range(5)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), charge, rcond=None)
+    columns = np.column_stack([ideal ** power for power in range(4)]
+                              + [slope * ideal ** power for power in range(5)])
+    solution, *_ = np.linalg.lstsq(columns, charge, rcond=None)
     static, lag = solution[:4], solution[4:]
     gain = static[1]
     tau = -lag / gain
-    residual = charge - np.column_stack(columns) @ solution
+    residual = charge - columns @ solution
 
     # clock windows after the bench clock's rising edge; the hold ends after
     # the next one, so it is timed from the edge before its sample
@@ -200,11 +199,7 @@ def sampling_fit(where, vdd, inv_beta):
 # Transistor SFDR record
 # ----------------------------------------------------------------------------
 def transistor_sfdr(where, vdd):
-    held = record.samples(rawfile.read(where / "sfdr.raw", list(record.TRACES.values())), vdd,
-                          start=SFDR_PREROLL * record.PERIOD)
-    if held.held.size < SFDR_SAMPLES:
-        raise FitError(f"only {held.held.size} held samples in the transistor record")
-    return measure.sfdr_db(held.held[-SFDR_SAMPLES:], SFDR_CYCLES)
+    return sfdr_post.sfdr_db(rawfile.read(where / "sfdr.raw", list(record.TRACES.values())), vdd)
 
 
 def bench_record(periods):
@@ -222,10 +217,10 @@ def bench_record(periods):
 
 
 def model_sfdr(params, folder):
-    _, held = sha_model.run(params, *bench_record(SFDR_PERIODS), folder)
-    if held.size < SFDR_SAMPLES:
+    _, held = sha_model.run(params, *bench_record(sfdr_post.PERIODS), folder)
+    if held.size < sfdr_post.SAMPLES:
         raise FitError(f"the model gave {held.size} held samples")
-    return measure.sfdr_db(held[-SFDR_SAMPLES:], SFDR_CYCLES)
+    return measure.sfdr_db(held[-sfdr_post.SAMPLES:], sfdr_post.CYCLES)
 
 
 def model_settling(params, folder):
