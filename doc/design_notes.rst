@@ -489,3 +489,11 @@ the square of the input slope at the sampling edge (section 5.1) or for the
 input during hold (section 5.2), and which of them sets the larger
 difference on the schematic core was not separated. The miss stands in
 signoff/pending.
+
+5.8 Model clock record from a floating-point phase
+--------------------------------------------------
+
+The model bench first built the bench clock from the time modulo 50 ns, and
+rounding made one period a step short, so the harness refused the record
+(a clk rising edge 49.99 ns after the one before). The clock is now built
+from whole step counts.
