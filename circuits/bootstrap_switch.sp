@@ -7,7 +7,7 @@
 * XMCH and XMTG are pfet_g5v0d10v5 (drawn with hvi, n-well on top), because
 * at turn-off the gate falls while top still sits at Vin + vdd, up to 3.3 V.
 XMCH  top gate vdd top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 5 V, dumps top into vdd at turn-off and recharges it within the off phase
-XMBOT bot clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ current-limited, vin dips 38 mV at 1.7 V, bot within 3 mV of vss by turn-on, ss_cold
+XMBOT bot clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ current-limited, vin dips 71 mV at 1.7 V, bot within 3 mV of vss by turn-on
 
 * gate drive while on
 XMTG  gate pg top top sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ 5 V, top to gate, Ron spread 8.3 ohm at ss_cold

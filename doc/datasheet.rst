@@ -12,8 +12,9 @@ URBOS bootstrapped sample-and-hold front end, SKY130, 1.8 V
 URBOS samples a single-ended pixel-chain signal of 0.1 to 1.7 V at 20 MS/s
 and holds Vin - Vcm as a differential voltage around a 0.9 V common mode for
 the first 1.5-bit stage of a pipeline ADC. It is transistor-level IP in the
-SKY130 kit, supplied as hand-written SPICE, a drawn and extracted core, and a
-real-number SystemVerilog model.
+SKY130 kit, supplied as SPICE netlists, a drawn and extracted core, and a
+real-number SystemVerilog model. Every netlist is hand-written except the
+trim DAC's, which design/size_trim_dac.py writes from its sizes.
 
 The input is sampled onto the bottom plate of a 1 pF capacitor through a
 bootstrapped NMOS switch, whose gate follows the input with a constant

@@ -85,9 +85,11 @@ def records(folder):
 def conditions(row):
     parts = []
     corners = row.get("corners")
-    parts.append("tt" if corners == ["tt"] else "four corners" if not corners else ", ".join(corners))
+    # Rows with samples are run at the typical corner alone.
     if "samples" in row:
-        parts.append(f"{row['samples']} mismatch samples")
+        parts.append(f"tt, {row['samples']} mismatch samples")
+    else:
+        parts.append("tt" if corners == ["tt"] else "four corners" if not corners else ", ".join(corners))
     for name, setting in row.get("at", {}).items():
         parts.append(f"{name} {', '.join(str(item) for item in setting)}")
     return ", ".join(parts)

@@ -116,13 +116,15 @@ built yet and stands in signoff/pending.
      - tt. The PMOS cascode gate was pulled to 0.13 V, leaving the input
        pair 0.15 V.
      - margin
-     - The bias block sets the cascode gate (vbc) at 0.15 V from a 20 uA
-       copy into a poly resistor.
+     - The bias block sets the cascode gate (vbc) near 0.15 V from five
+       20 uA copies into 1.46 kohm of poly, held by a 2 pF MIM, because a
+       single copy let vbc dip below vss at a phase change.
      - loop bench and function bench at ss_cold
    * - R13
      - tt. A 4 um itrim replica gives 0.67 uA units against 0.35 uA.
      - range
-     - The replica is 57 repeated DAC units (0.73 um by 4 um).
+     - The replica is 39 repeated DAC units of 1.06 um by 4 um, so each
+       unit carries 0.51 uA.
      - trim bench
    * - R14
      - A layout coupling or extracted switch parasitics move gain or SFDR,
@@ -193,10 +195,12 @@ coverage.
      - loop and settling benches
    * - Gaps of 1.5 ns leave exactly 22 ns of hold
      - gaps at most 1.2 ns at the ss corners
-     - clock generator timing run
+     - not covered yet: the timing bench is not built and stands in
+       signoff/pending (R20)
    * - The non-overlap at the clkgen outputs is not the one at the gates
      - gaps measured at the gates, after the bootstrap delay
-     - clock generator timing run
+     - not covered yet: the timing bench is not built and stands in
+       signoff/pending (R20)
    * - The CM loop's load is larger in track than in hold
      - the row reports the worse of track and hold
      - row cm_phase_margin
