@@ -20,7 +20,7 @@ setup:
 
 tables: $(TABLES)
 
-$(TABLES): design/tables.py urbos/kit.py signoff/urbos.limits.toml
+$(TABLES): design/tables.py urbos/kit.py signoff/urbos.limits.toml | setup
 	$(PYTHON) design/tables.py --out build/tables
 
 # ----------------------------------------------------------------------------
@@ -57,12 +57,12 @@ plots: layout
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
-signoff: sizes layout model
+signoff: setup sizes layout model
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: sizes model
+test: setup sizes model
 	$(PYTHON) -m pytest -q tests
 
 pending:

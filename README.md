@@ -162,8 +162,8 @@ The second runs the tests.
     make signoff
     make test
 
-`make setup` installs the Python packages of requirements.txt, and `.ci/run`
-calls both commands and prints the open items. `make pending` prints them on
+Both first run `make setup`, which installs the Python packages of
+requirements.txt. `.ci/run` calls both commands and prints the open items. `make pending` prints them on
 their own. A clean clone of b6ae976 passed `.ci/run` in 19 minutes on
 eight cores, with an empty HOME, ending in SIGNOFF PASS for sh_core and
 SIGNOFF OPEN for urbos.
