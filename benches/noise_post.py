@@ -20,10 +20,38 @@ CM_TOLERANCE = 0.02        # V, output common mode against vcm
 DIFF_TOLERANCE = 0.01      # V, differential output and top plates
 SUM_TOLERANCE = 1e-3       # relative, total power against the device terms
 NEGATIVE_LIMIT = 1e-2      # relative, largest power of negative terms
+GATE_TOLERANCE = 5e-3      # V, boosted gate between pre-run periods and in the static runs
 
 BLOCKS = {"xota": "ota", "xcore": "sh_core", "xcmfb": "cmfb", "xbias": "bias",
           "xtrim": "trim_dac", "xclkgen": "clkgen"}
 GENERATOR_SEPARATORS = (".", "_")
+
+# generators of the kit's BSIM4 devices and of R elements
+GENERATOR_KINDS = {
+    "id": "thermal", "rd": "thermal", "rs": "thermal", "rg": "thermal",
+    "rbps": "thermal", "rbpd": "thermal", "rbpb": "thermal", "rbsb": "thermal", "rbdb": "thermal",
+    "thermal": "thermal",
+    "1overf": "flicker",
+    "igs": "shot", "igd": "shot", "igb": "shot",
+}
+KINDS = ("thermal", "flicker", "shot")
+
+# Devices whose track-phase noise is already in the top-plate kT(Cs + Ch + Cx).
+# The static track phase leaves every device of the sampling core without DC
+# current, and the bench's drive of vin, vcm and vicm lies in series with its
+# switches, so their noise is the thermal noise of the network that the
+# equipartition charge describes.
+TOP_PLATE_BLOCKS = ("sh_core",)
+SOURCE_RESISTORS = ("rin", "rcm", "ricm")
+
+# boosted gates: phase in which the gate is driven, and what it switches
+BOOSTED_GATES = {
+    "gin_p": ("track", "input switch, vin"),
+    "gin_n": ("track", "input switch, vcm"),
+    "grs":   ("track", "output reset"),
+    "gsh":   ("hold",  "bottom-plate short"),
+}
+GATE_NODE = "v(xdut.xfront.xcore.{})"
 
 
 # ----------------------------------------------------------------------------
@@ -111,11 +139,46 @@ def capacitances(folder):
     return hold_cap, total
 
 
+def boosted_gates(levels, operating_points, vdd):
+    """{gate: level} of the pre-run, checked for settling and against the
+    static operating point of the phase that drives the gate."""
+    gates = {}
+    for gate, (phase, _) in BOOSTED_GATES.items():
+        early, level = levels.get(f"{gate}_early"), levels.get(f"{gate}_level")
+        if early is None or level is None:
+            raise MeasurementError(f"the gate pre-run lacks {gate}")
+        if not (math.isfinite(level) and vdd / 2 < level < 2 * vdd):
+            raise MeasurementError(f"{gate} pre-run level {level} V, supply {vdd} V")
+        if abs(level - early) > GATE_TOLERANCE:
+            raise MeasurementError(f"{gate} moved from {early:.4f} V to {level:.4f} V between pre-run periods")
+        node = GATE_NODE.format(gate)
+        if node not in operating_points[phase]:
+            raise MeasurementError(f"the {phase} operating point lacks {node}")
+        held = operating_points[phase][node]
+        if abs(held - level) > GATE_TOLERANCE:
+            raise MeasurementError(f"{gate} sits at {held:.4f} V in the static {phase} run, "
+                                   f"{level:.4f} V in the pre-run")
+        gates[gate] = level
+    return gates
+
+
+def read_levels(path):
+    values = read_ascii(path)
+    return {name: one(values, name, path) for name in values}
+
+
+def gate_levels(folder, vdd):
+    levels = read_levels(folder / "noise_gates.txt")
+    operating_points = {phase: read_levels(folder / f"noise_{phase}_op.txt") for phase in ("hold", "track")}
+    return boosted_gates(levels, operating_points, vdd)
+
+
 # ----------------------------------------------------------------------------
 # Noise terms
 # ----------------------------------------------------------------------------
 def noise_terms(folder, phase):
-    """Output noise power and {device: (rms, {generator: rms})} of the clean devices.
+    """{device: (rms, {generator: rms})} of the clean devices, the devices
+    with a negative term, and the residual power.
 
     ngspice reports a negative noise power as nan. A device with such a term
     is left out of the device list, and the residual of onoise_total against
@@ -161,7 +224,7 @@ def noise_terms(folder, phase):
         print(f"{phase}: the kit gives negative thermal noise in {len(negative)} fully-on devices "
               f"({', '.join(instance(device) for device in negative)}), together {residual * 1e12:+.4f} uV^2, "
               f"counted at its magnitude")
-    return sum(value ** 2 for value, _ in kept.values()) + abs(residual), kept, negative
+    return kept, negative, abs(residual)
 
 
 def instance(device):
@@ -183,6 +246,54 @@ def block(device):
     return "wiring"
 
 
+def held_by_top_plate(device):
+    return block(device) in TOP_PLATE_BLOCKS or device in SOURCE_RESISTORS
+
+
+def split_track(devices, negative, residual):
+    """(counted, held) of the track devices, held being those already in the
+    top-plate term, each as ({device: (rms, generators)}, residual power).
+
+    A negative term is known only as part of the residual. The residual goes
+    to the held side only when every device with such a term lies there, and
+    otherwise stays in the track term, which then can only overstate."""
+    counted = {device: entry for device, entry in devices.items() if not held_by_top_plate(device)}
+    held = {device: entry for device, entry in devices.items() if held_by_top_plate(device)}
+    if negative and all(held_by_top_plate(device) for device in negative):
+        return (counted, 0.0), (held, residual)
+    return (counted, residual), (held, 0.0)
+
+
+def power(devices, residual):
+    return sum(value ** 2 for value, _ in devices.values()) + residual
+
+
+def generator_kind(device, generator):
+    """Kind of noise (thermal, flicker or shot) of one generator of a device."""
+    if not generator.startswith(device) or generator[len(device):len(device) + 1] not in GENERATOR_SEPARATORS:
+        raise MeasurementError(f"{generator} is no generator of {device}")
+    suffix = generator[len(device) + 1:]
+    if suffix not in GENERATOR_KINDS:
+        raise MeasurementError(f"unknown noise generator {suffix!r} of {device}")
+    return GENERATOR_KINDS[suffix]
+
+
+def kind_powers(devices):
+    """{block: {kind: power}}, each device's generators adding up to its total."""
+    groups = {}
+    for device, (value, generators) in devices.items():
+        if not generators:
+            raise MeasurementError(f"{device} lists no noise generators")
+        powers = groups.setdefault(block(device), dict.fromkeys(KINDS, 0.0))
+        total = 0.0
+        for generator, term in generators.items():
+            powers[generator_kind(device, generator)] += term ** 2
+            total += term ** 2
+        if abs(total - value ** 2) > SUM_TOLERANCE * max(value ** 2, 1e-30):
+            raise MeasurementError(f"{device} totals {uv(value)}, its generators {uv(math.sqrt(total))}")
+    return groups
+
+
 def rss(values):
     return math.sqrt(sum(value ** 2 for value in values))
 
@@ -192,13 +303,41 @@ def uv(value):
 
 
 def breakdown(phase, devices):
-    groups = {}
-    for device, (value, _) in devices.items():
-        groups.setdefault(block(device), []).append(value)
-    ranked = sorted(((rss(values), name) for name, values in groups.items()), reverse=True)
+    groups = kind_powers(devices)
+    ranked = sorted(((math.sqrt(sum(powers.values())), name) for name, powers in groups.items()), reverse=True)
     print(f"{phase} by block: " + ", ".join(f"{name} {uv(value)}" for value, name in ranked if value > 0.05e-6))
+    words = []
+    for value, name in ranked:
+        if value > 0.05e-6:
+            powers = groups[name]
+            word = f"{name} {math.sqrt(powers['thermal']) * 1e6:.2f} and {math.sqrt(powers['flicker']) * 1e6:.2f}"
+            if powers["shot"] > 0:
+                word += f" (shot {math.sqrt(powers['shot']) * 1e6:.2f})"
+            words.append(word)
+    print(f"{phase} thermal and flicker by block, uV: " + ", ".join(words))
     largest = sorted(((value, device) for device, (value, _) in devices.items()), reverse=True)[:6]
     print(f"{phase} largest: " + ", ".join(f"{instance(device)} {uv(value)}" for value, device in largest))
+
+
+def print_track_split(counted, held, negative):
+    groups = {}
+    for device, (value, _) in counted[0].items():
+        groups.setdefault(block(device), []).append(value)
+    ranked = sorted(((rss(values), name) for name, values in groups.items()), reverse=True)
+    print(f"track term: {uv(math.sqrt(power(*counted)))}, the active blocks and the bench's supply, trim "
+          f"and clock resistors and stage loads; by block "
+          + ", ".join(f"{name} {uv(value)}" for value, name in ranked))
+    if negative and counted[1]:
+        print(f"track term: the negative terms ({counted[1] * 1e12:.4f} uV^2) stay in it whole, "
+              f"because not every device that has one is held by the top-plate kT/C")
+
+    devices, residual = held
+    core = rss(value for device, (value, _) in devices.items() if block(device) in TOP_PLATE_BLOCKS)
+    sources = ", ".join(f"{device} {uv(value)}" for device, (value, _) in sorted(devices.items())
+                        if device in SOURCE_RESISTORS)
+    share = f", {residual * 1e12:.4f} uV^2 of it negative terms at their magnitude" if residual else ""
+    print(f"left out of the track sum, held by the top-plate kT/C: {uv(math.sqrt(power(*held)))}, "
+          f"sh_core {uv(core)} (every switch and booster device) and the bench's sources {sources}{share}")
 
 
 # ----------------------------------------------------------------------------
@@ -258,14 +397,16 @@ def main():
 
     for phase in ("hold", "track"):
         check_operating_point(folder, phase)
+    gates = gate_levels(folder, record.supply())
     hold_cap, total_cap = capacitances(folder)
     beta = hold_cap / total_cap
 
-    hold_power, hold_devices, hold_negative = noise_terms(folder, "hold")
-    track_power, track_devices, track_negative = noise_terms(folder, "track")
+    hold_devices, hold_negative, hold_residual = noise_terms(folder, "hold")
+    track_devices, track_negative, track_residual = noise_terms(folder, "track")
     poly_resistors(hold_devices, track_devices)
     thick_oxide_cascodes({"hold": (hold_devices, hold_negative), "track": (track_devices, track_negative)})
-    hold, track = math.sqrt(hold_power), math.sqrt(track_power)
+    counted, held = split_track(track_devices, track_negative, track_residual)
+    hold, track = math.sqrt(power(hold_devices, hold_residual)), math.sqrt(power(*counted))
 
     # top-plate charge kT(Cs + Ch + Cx) per side, frozen at phi1e
     top_plate = math.sqrt(2 * thermal * total_cap) / hold_cap
@@ -275,8 +416,11 @@ def main():
           f"{BAND}, {celsius:g} C (ngspice has no periodic noise analysis)")
     print(f"top plate: Ch {hold_cap * 1e12:.4f} pF, Cs + Ch + Cx {total_cap * 1e12:.4f} pF, beta {beta:.4f}")
     print(f"hold check: 2kT/(beta Cc) for Cc 2 pF gives {uv(math.sqrt(2 * thermal / (beta * CC_BUDGET)))}")
+    print("boosted gates from the pre-run: " + ", ".join(
+        f"{gate} {level:.4f} V ({BOOSTED_GATES[gate][1]}, {BOOSTED_GATES[gate][0]})" for gate, level in gates.items()))
     breakdown("hold", hold_devices)
-    breakdown("track", track_devices)
+    breakdown("track run", track_devices)
+    print_track_split(counted, held, track_negative)
     print(f"ktc_uv = {top_plate * 1e6:.2f}")
     print(f"track_uv = {track * 1e6:.2f}")
     print(f"hold_uv = {hold * 1e6:.2f}")

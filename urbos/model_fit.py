@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from urbos import measure, rawfile, record, sha_model
+from urbos import measure, rawfile, record, sha_model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -33,6 +33,9 @@ MODEL_STEP = 10e-12
 SETTLING_STEPS = 4
 BETA_RANGE = (0.3, 0.55)
 MARGIN_CAP = 89.0
+TRAN_STEP = 20e-12
+LOOP_POINTS = 40 * 8 + 1     # ac dec 40 100 10g in benches/loop.sp
+NOISE_FILES = [f"noise_{phase}{part}.txt" for phase in ("hold", "track") for part in ("_op", "_ac", "")]
 
 
 class FitError(RuntimeError):
@@ -42,16 +45,21 @@ class FitError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def simulate(folder, name, text):
+def simulate(folder, name, text, records=()):
     """Run one deck in its own folder and return that folder."""
-    where = folder / name
-    where.mkdir(parents=True, exist_ok=True)
-    (where / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True)
-    (where / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout, re.IGNORECASE | re.MULTILINE):
-        raise FitError(f"ngspice failed on {name}; see {where / 'run.log'}")
-    return where
+    try:
+        return spice.run(folder / name, f"{name}.sp", text, records)
+    except spice.SpiceError as error:
+        raise FitError(str(error)) from error
+
+
+def record_of(path, names, stop):
+    """Traces of a transient record that must reach `stop`."""
+    traces = rawfile.read(path, names)
+    short = spice.shortfall(traces["time"], stop, TRAN_STEP)
+    if short:
+        raise FitError(f"{path}: the record {short}")
+    return traces
 
 
 def bench_deck(bench, header, netlist):
@@ -82,6 +90,10 @@ def ramp_levels():
     return [(level, direction) for level in LEVELS for direction in (1, -1)]
 
 
+def sampling_stop():
+    return record.PERIOD * (PREROLL + len(ramp_levels())) + 10e-9
+
+
 def sampling_deck(header, netlist):
     """Whole circuit, each period ramping through one level at the sampling
     edge, rising and then falling, so that the lag of the sampling network
@@ -96,7 +108,7 @@ def sampling_deck(header, netlist):
                                (RAMP_CENTRE - RAMP_HALF, first), (RAMP_CENTRE + RAMP_HALF, last)):
             points.append(f"{(start + offset) * 1e9:.3f}n {target:.5f}")
         value = last
-    stop = record.PERIOD * (PREROLL + len(ramp_levels())) + 10e-9
+    stop = sampling_stop()
     saved = list(record.TRACES.values()) + ["v(xdut.xp)", "v(xdut.xn)"]
     return "\n".join([
         "URBOS model: sampled ramps through each input level",
@@ -122,13 +134,13 @@ def sampling_deck(header, netlist):
 
 def sampling_fit(where, vdd, inv_beta):
     """Static transfer, lag against input, OTA curve, windows and slew."""
-    traces = rawfile.read(where / "sampling.raw",
-                          list(record.TRACES.values()) + ["v(xdut.xp)", "v(xdut.xn)"])
+    path = where / "sampling.raw"
+    traces = record_of(path, list(record.TRACES.values()) + ["v(xdut.xp)", "v(xdut.xn)"], sampling_stop())
     time = traces["time"]
     held = record.samples(traces, vdd, start=record.PERIOD * PREROLL)
     count = len(ramp_levels())
     if held.held.size < count:
-        raise FitError(f"{held.held.size} held samples in the sampling run, {count} expected")
+        raise FitError(f"{path}: {held.held.size} held samples after the pre-roll, {count} planned")
     sampled_at, held_at = held.sampled_at[:count], held.held_at[:count]
     output, ideal = held.held[:count], held.ideal[:count]
     into_ramp = np.mod(sampled_at, record.PERIOD) - RAMP_CENTRE
@@ -199,7 +211,12 @@ def sampling_fit(where, vdd, inv_beta):
 # Transistor SFDR record
 # ----------------------------------------------------------------------------
 def transistor_sfdr(where, vdd):
-    return sfdr_post.sfdr_db(rawfile.read(where / "sfdr.raw", list(record.TRACES.values())), vdd)
+    path = where / "sfdr.raw"
+    traces = record_of(path, list(record.TRACES.values()), sfdr_post.PERIODS * record.PERIOD)
+    try:
+        return sfdr_post.sfdr_db(traces, vdd)
+    except measure.MeasurementError as error:
+        raise FitError(f"{path}: {error}") from error
 
 
 def bench_record(periods):
@@ -251,8 +268,10 @@ def main():
     vdd = record.supply()
 
     try:
-        loop, _ = post("loop", simulate(folder, "loop", bench_deck("loop.sp", header, netlist)))
-        noise, noise_log = post("noise", simulate(folder, "noise", bench_deck("noise.sp", header, netlist)))
+        loop, _ = post("loop", simulate(folder, "loop", bench_deck("loop.sp", header, netlist),
+                                        [spice.Record("loop.raw", points=LOOP_POINTS)]))
+        noise, noise_log = post("noise", simulate(folder, "noise", bench_deck("noise.sp", header, netlist),
+                                                  [spice.Record(name, points=1) for name in NOISE_FILES]))
         found = re.search(r"beta ([0-9.]+)", noise_log)
         if not found:
             raise FitError("the noise bench printed no feedback factor")
@@ -264,8 +283,12 @@ def main():
         if not BETA_RANGE[0] < beta < BETA_RANGE[1]:
             raise FitError(f"feedback factor {beta} is out of range")
 
-        static = sampling_fit(simulate(folder, "sampling", sampling_deck(header, netlist)), vdd, 1 / beta)
-        transistor = transistor_sfdr(simulate(folder, "sfdr", bench_deck("sfdr.sp", header, netlist)), vdd)
+        sampling = simulate(folder, "sampling", sampling_deck(header, netlist),
+                            [spice.Record("sampling.raw", stop=sampling_stop(), step=TRAN_STEP)])
+        static = sampling_fit(sampling, vdd, 1 / beta)
+        sfdr = simulate(folder, "sfdr", bench_deck("sfdr.sp", header, netlist),
+                        [spice.Record("sfdr.raw", stop=sfdr_post.PERIODS * record.PERIOD, step=TRAN_STEP)])
+        transistor = transistor_sfdr(sfdr, vdd)
 
         params = {f"tau{index}": value for index, value in enumerate(static["tau"])}
         params.update(static["windows"])

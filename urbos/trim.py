@@ -9,14 +9,12 @@ run of the sample shares its mismatch draw, and prints the trim figures.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from urbos import measure, rawfile, record
+from urbos import measure, rawfile, record, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = (16, 48)
@@ -24,6 +22,8 @@ MID_CODE = 32
 LAST_CODE = 63
 DRIFT_TEMPS = (-40, 85)
 PERIODS = 3
+STOP = PERIODS * record.PERIOD + 10e-9
+STEP = 20e-12
 DECK_TITLE = "URBOS trim: held offset at mid-scale input"
 
 
@@ -54,7 +54,6 @@ def headroom(code):
 # ----------------------------------------------------------------------------
 def deck(header, netlist, runs):
     """One deck that runs every (name, code, temperature) in `runs`."""
-    stop = PERIODS * record.PERIOD * 1e9 + 10
     lines = [DECK_TITLE,
              f".include {header}",
              f".include {netlist}",
@@ -74,7 +73,7 @@ def deck(header, netlist, runs):
         lines += [f"alterparam code = {code}",
                   "reset",
                   f"set temp = {temp}",
-                  f"tran 20p {stop:g}n 0 50p",
+                  f"tran {STEP * 1e12:g}p {STOP * 1e9:g}n 0 50p",
                   f"write {name}.raw " + " ".join(record.TRACES.values()),
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -82,20 +81,29 @@ def deck(header, netlist, runs):
 
 
 def simulate(folder, header, netlist, runs):
-    (folder / "trim.sp").write_text(deck(header, netlist, runs))
-    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "trim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout, re.IGNORECASE | re.MULTILINE):
-        raise TrimError(f"ngspice failed on the trim deck; see {folder / 'trim.log'}")
+    records = [spice.Record(f"{name}.raw", stop=STOP, step=STEP) for name, _, _ in runs]
+    try:
+        spice.run(folder, "trim.sp", deck(header, netlist, runs), records, log="trim.log")
+    except spice.SpiceError as error:
+        raise TrimError(str(error)) from error
     return {name: offset(f"{name}.raw") for name, _, _ in runs}
 
 
 def offset(name):
-    """Held output minus Vin - Vcm at the end of the last hold."""
-    held = record.samples(record.load(name), record.supply())
-    if held.held.size < PERIODS - 1:
-        raise TrimError(f"{name}: {held.held.size} held samples, {PERIODS - 1} expected")
+    return held_offset(record.load(name), record.run_folder() / name)
+
+
+def held_offset(traces, name):
+    """Held output minus Vin - Vcm at the end of the last hold, from a record
+    that covers every planned period."""
+    short = spice.shortfall(traces["time"], STOP, STEP)
+    if short:
+        raise TrimError(f"{name}: the record {short}")
+    held = record.samples(traces, record.supply())
+    last_period = (PERIODS - 1) * record.PERIOD
+    if held.held.size < PERIODS or held.held_at[-1] < last_period:
+        raise TrimError(f"{name}: {held.held.size} held samples, the last at {held.held_at[-1] * 1e9:.1f} ns, "
+                        f"where {PERIODS} are planned with the last after {last_period * 1e9:.0f} ns")
     return float(held.held[-1] - held.ideal[-1])
 
 
