@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# benches/loop_post.py  phase margins and closed-loop poles
+# benches/loop_post.py  phase and gain margins and closed-loop poles
 # ----------------------------------------------------------------------------
 import math
 import sys
@@ -42,6 +42,38 @@ def crossovers(frequency, gain):
     return found
 
 
+def gain_margins(frequency, gain, crossing):
+    """Lower and upper gain margins (dB) of a loop around its unity crossing.
+
+    The return ratio meets -1 where its phase passes -180 deg. At such a
+    frequency below the crossover the loop stays stable until its gain falls
+    by |T| there (lower margin); above it, until its gain rises by 1/|T|
+    (upper margin). Where the phase never passes -180 deg on one side within
+    the sweep, the margin on that side is at least the loop gain at the first
+    point of the sweep (lower) or its inverse at the last (upper); the flag
+    says which figure is such a bound.
+    """
+    passes = np.nonzero((np.sign(gain.imag[:-1]) != np.sign(gain.imag[1:]))
+                        & (gain.real[:-1] < 0) & (gain.real[1:] < 0))[0]
+    below, above = [], []
+    for i in passes:
+        share = gain.imag[i] / (gain.imag[i] - gain.imag[i + 1])
+        at = frequency[i] + share * (frequency[i + 1] - frequency[i])
+        level = 20 * math.log10(abs(gain[i] + share * (gain[i + 1] - gain[i])))
+        (below if at < crossing else above).append((at, level))
+    if below:
+        at, level = min(below, key=lambda item: item[1])
+        lower = (level, at, False)
+    else:
+        lower = (20 * math.log10(abs(gain[0])), frequency[0], True)
+    if above:
+        at, level = max(above, key=lambda item: item[1])
+        upper = (-level, at, False)
+    else:
+        upper = (-20 * math.log10(abs(gain[-1])), frequency[-1], True)
+    return lower, upper
+
+
 def slowest_pole(crossing, margin):
     """Real part (rad/s) of the slower closed-loop pole of the two-pole fit.
 
@@ -72,15 +104,29 @@ def main():
     low = np.abs(traces["t_diff"][0])
     print(f"differential loop: {20 * math.log10(low):.1f} dB at {frequency[0]:.3g} Hz, "
           f"{len(results['t_diff'])} unity crossing(s)")
+    lowers, uppers = [], []
     for name, label in (("t_cm_hold", "hold"), ("t_cm_track", "track")):
         cm_crossing, cm_margin = results[name][0]
         print(f"common-mode loop in {label}: crossover {cm_crossing / 1e6:.2f} MHz, "
               f"margin {min(m for _, m in results[name]):.2f} deg")
+        lower, upper = gain_margins(frequency, traces[name], cm_crossing)
+        for side, (margin, at, bound) in (("lower", lower), ("upper", upper)):
+            if bound:
+                print(f"common-mode loop in {label}: phase never passes -180 deg on the {side} side "
+                      f"within the sweep, {side} gain margin at least {margin:.1f} dB "
+                      f"(|T| at {at:.3g} Hz)")
+            else:
+                print(f"common-mode loop in {label}: phase passes -180 deg at {at / 1e6:.3g} MHz, "
+                      f"{side} gain margin {margin:.1f} dB")
+        lowers.append(lower[0])
+        uppers.append(upper[0])
     print(f"closed-loop envelope time constant {1e9 / -sigma:.3f} ns (two-pole fit)")
 
     cm_margin = min(m for name in LOOPS[1:] for _, m in results[name])
     print(f"phase_margin_deg = {differential:.2f}")
     print(f"cm_phase_margin_deg = {cm_margin:.2f}")
+    print(f"cm_gain_margin_low_db = {min(lowers):.2f}")
+    print(f"cm_gain_margin_high_db = {min(uppers):.2f}")
     print(f"crossover_mhz = {crossing / 1e6:.2f}")
     print(f"pole_real_mhz = {-sigma / (2 * math.pi) / 1e6:.2f}")
     return 0

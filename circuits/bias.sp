@@ -4,7 +4,7 @@
 * Every branch carries one copy of the input current, so each reference
 * sits at the same density as the device it biases.
 
-.subckt bias ibias vbp vbn vbc vbcm itrim vdd vss
+.subckt bias ibias vbp vbc vbcm itrim vdd vss
 
 * input diode and sinks
 XNR ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58   $ gm/ID 10 at 20 uA, 0.77 V at tt
@@ -14,24 +14,23 @@ XNT itrim ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9
 
 * pmos references
 XDP vbp  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ the OTA's mirror unit, 8 um per 20 uA
-XDC vbcm vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78  $ 31 % denser than XDP, output common mode within 26 mV at ff_cold
-
-* cascode reference
-XPN vbn  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ copy of XDP, feeds XDN
-XDN vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ 0.96 V at tt for the OTA's nmos cascodes
+XDC vbcm vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ copy of XDP, vbcm at vbp
 
 * pmos cascode gate
 * A fixed level serves, because the pair and its cascodes are both
-* pfet_01v8_lvt and their |VGS| move together. At 0.15 V the pair keeps
-* 0.28 to 0.31 V and the cascode 0.26 to 0.40 V over the four corners.
+* pfet_01v8_lvt and their |VGS| move together. The OTA's degenerated loads
+* raise firstp, so vbc sits at 0.175 V: the loop bench's operating point
+* leaves the pair 0.04 to 0.14 V and the cascode 0.03 to 0.22 V over
+* saturation at the four corners, least at ss_hot for both.
 * The cascode gates take several pF from the pair's drains, so vbc is
 * driven stiffly and held by XCC, or it dips below vss at a phase change.
-XPC1 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ copy of XDP, five give 100 uA into XRC
+XPC1 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ copy of XDP, six give 120 uA into XRC
 XPC2 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
 XPC3 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
 XPC4 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
 XPC5 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
-XRC vbc  vss  vss sky130_fd_pr__res_high_po_0p35 l=0.5                                          $ 1460 ohm, vbc 0.146 V at tt
+XPC6 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
+XRC vbc  vss  vss sky130_fd_pr__res_high_po_0p35 l=0.5                                          $ 1460 ohm, vbc 0.175 V at tt
 XCC vbc  vss  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47                                        $ 2 pF, kick 0.76 of the cascode step, recovery 12 ns
 
 * trim reference

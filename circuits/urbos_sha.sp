@@ -17,9 +17,9 @@ Xfront vin vcm vicm clk ibias trim5 trim4 trim3 trim2 trim1 trim0 outp outn
 * blocks
 Xclkgen clk phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss clkgen
 Xcore   vin vcm vicm xp xn outp outn phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss sh_core
-Xota    inp inn outp outn cmc_ota trimp trimn phi1 phi1b vbp vbn vbc vdd vss ota
+Xota    inp inn outp outn cmc_ota trimp trimn phi1 phi1b vbp vbc vdd vss ota
 Xcmfb   outp outn vcm vbcm cmc phi1 phi1b phi2 phi2b vdd vss cmfb
-Xbias   ibias vbp vbn vbc vbcm itrim vdd vss bias
+Xbias   ibias vbp vbc vbcm itrim vdd vss bias
 Xtrim   trim5 trim4 trim3 trim2 trim1 trim0 itrim trimp trimn vdd vss trim_dac
 
 * estimated wire loads
@@ -36,7 +36,6 @@ Cw_phi1eb phi1eb vss 20f
 Cw_phi2   phi2   vss 30f
 Cw_phi2b  phi2b  vss 30f
 Cw_vbp    vbp    vss 20f
-Cw_vbn    vbn    vss 20f
 Cw_vbc    vbc    vss 20f
 Cw_vbcm   vbcm   vss 10f
 Cw_itrim  itrim  vss 20f

@@ -9,20 +9,20 @@ import gmid
 REFERENCE_A = 20e-6        # bench current into ibias, one branch each
 INPUT = ("nfet_01v8", 1.0, 10.0)    # input diode and its sinks: L, gm/ID
 PMOS_REFERENCE = (8.0, 0.5)         # vbp and vbcm diodes, the OTA's mirror unit
-# With cmc at vbp the loaded second stage ends hold with its output common
-# mode about 30 mV low (function bench, tt), so the vbcm diode runs denser
-# and sits under vbp. At 6.5 um the drawn core's function bench read 31.0 mV
-# at ff_cold, worst on the first full-scale sample after mid-scale, and
-# 6.1 um gives 25.7 mV there and 15.7 to 21.6 mV at the other corners.
-CM_REFERENCE_W = 6.1
-CASCODE = ("nfet_01v8", 2.0, 2.0)   # vbn diode: W, L, the OTA's cascode reference
+# The output common mode at the end of hold sits at vcm + cmc - vbcm. With
+# the second stage of the quiet OTA (drivers copying the degenerated loads,
+# 25 units on the pmos side) a 6.1 um vbcm diode left it 25 to 34 mV high
+# (function bench, tt), because the pmos side carries a little more than the
+# loads give the drivers; at XDP's own density, 8 um, vbcm sits at vbp.
+CM_REFERENCE_W = 8.0
 TRIM_UNIT = (1.06, 4.0)             # trim DAC unit, from size_trim_dac.py
 TRIM_UNIT_A = 0.507e-6
-CASCODE_GATE = 0.15                 # vbc at tt, splits the pair and cascode headroom
+CASCODE_GATE = 0.175                # vbc at tt, splits the pair and cascode headroom
 # The OTA's cascode gates couple several pF from the pair's drains onto vbc,
 # which dipped to -0.13 V after a phase change and recovered over 44 ns.
-# Five mirror units into a short resistor and a MIM to vss hold it near 0.15 V.
-CASCODE_GATE_UNITS = 5
+# Mirror units into a short resistor and a MIM to vss hold it near 0.175 V,
+# which the OTA's degenerated loads need (design notes, the quiet OTA).
+CASCODE_GATE_UNITS = 6
 CASCODE_GATE_CAP = 2e-12            # F, MIM from vbc to vss
 CASCODE_COUPLING = 6.2e-12          # F, gate capacitance of the OTA's two cascodes
 RCG_END, RCG_PER_UM = 963.0, 995.0  # res_high_po_0p35 at tt: ohm, ohm/um (op of the kit cell)
@@ -45,8 +45,7 @@ cascode_cap_side = gmid.mim_side(CASCODE_GATE_CAP)
 
 for corner in CORNERS:
     vbp = at_density("pfet_01v8", PMOS_REFERENCE[1], REFERENCE_A / PMOS_REFERENCE[0], corner)
-    vbn = at_density(CASCODE[0], CASCODE[2], REFERENCE_A / CASCODE[1], corner)
-    sys.stderr.write(f"{corner:8s} |VGS| vbp {vbp:.3f} V, vbn {vbn:.3f} V\n")
+    sys.stderr.write(f"{corner:8s} |VGS| vbp {vbp:.3f} V\n")
 sys.stderr.write(f"input diode {input_w} um at gm/ID {INPUT[2]:g}, "
                  f"trim reference {trim_units} DAC units of {REFERENCE_A / trim_units * 1e6:.3f} uA\n"
                  f"vbc {cascode_gate_v:.3f} V at tt, {cascode_gate_a * 1e6:.0f} uA into {cascode_gate_l:g} um "
@@ -56,11 +55,9 @@ sys.stderr.write(f"input diode {input_w} um at gm/ID {INPUT[2]:g}, "
                  f"with a {cascode_cap_side:g} um MIM\n")
 
 print(f"bias.XN[RPCT] w={input_w:g} l={INPUT[1]:g}")
-print(f"bias.XPN w={PMOS_REFERENCE[0]:g} l={PMOS_REFERENCE[1]:g}")
 print(f"bias.XPC* w={PMOS_REFERENCE[0]:g} l={PMOS_REFERENCE[1]:g}")
 print(f"bias.XDP w={PMOS_REFERENCE[0]:g} l={PMOS_REFERENCE[1]:g}")
 print(f"bias.XDC w={CM_REFERENCE_W:g} l={PMOS_REFERENCE[1]:g}")
-print(f"bias.XDN w={CASCODE[1]:g} l={CASCODE[2]:g}")
 print(f"bias.XDT* w={TRIM_UNIT[0]:g} l={TRIM_UNIT[1]:g}")
 print(f"bias.XRC l={cascode_gate_l:g}")
 print(f"bias.XCC w={cascode_cap_side:g} l={cascode_cap_side:g}")

@@ -16,8 +16,15 @@ SUPPLY = {"tt": 1.80, "ss_hot": 1.71, "ss_cold": 1.71, "ff_cold": 1.89}
 CS = CH = 1e-12
 CX = 0.4e-12              # input-pair gate and top-plate wiring
 WIRING = 20e-15           # estimated top-plate wire load, the rest of CX is the gate
-CC_MIN = 2e-12            # Miller capacitor, set by the hold-phase noise
-LOOP_HZ = 80e6            # beta GBW at ss_hot
+# Miller capacitor, set by the hold-phase noise against the settling row: at
+# ss_hot with Rz 91 ohm, 4.26, 4.45 and 4.83 pF read 240.9, 239.1 and 237.5 uV
+# (the last with Rz 125 ohm) and settled to 0.21, 0.08 and 2.06 mV, because
+# the larger capacitor makes the second stage slew longer (URBOS design
+# notes, section 2.10).
+CC_MIN = 4.4e-12
+# beta GBW at ss_hot. Settling needs far less than the 80 MHz of the first
+# design (design review R17), so the crossover is traded for the noise row.
+LOOP_HZ = 37.2e6
 LOOP_MARGIN = 1.03
 SLEW = 120e6              # V/s, both directions
 SLEW_MARGIN = 1.1
@@ -42,8 +49,6 @@ SLEW_CAP = 3.1e-12
 # nfet_01v8 20/0.15 with its gate at vdd and both ends at 0.65 V (ohm um).
 RESET_OHM_UM = {"tt": 86 * 20, "ss_hot": 149 * 20, "ss_cold": 134 * 20, "ff_cold": 40 * 20}
 OUTPUT_RESET_OHM = 90     # sh_core XSRS, ss_cold, 1.3 V
-# res_high_po_2p85: R = 143.5 ohm + 113.9 ohm/um * l at tt (op of the kit cell)
-RZ_END, RZ_PER_UM = 143.5, 113.9
 # res_high_po_0p35: R = 963 ohm + 995 ohm/um * l at tt
 RCM_END, RCM_PER_UM = 963.0, 995.0
 
@@ -52,7 +57,7 @@ RCM_END, RCM_PER_UM = 963.0, 995.0
 # ----------------------------------------------------------------------------
 UNIT_A = 20e-6            # bias mirror unit, pfet_01v8 8/0.5 (bias.XDP)
 UNIT_W, UNIT_L = 8.0, 0.5
-TRIM_A = 32 * 0.35e-6     # trim DAC current into each side at code 32
+TRIM_A = 32 * 0.513e-6    # trim DAC current into each side at code 32 (bias.sp, 0.513 uA units)
 PAIR = ("pfet_01v8_lvt", 0.5)
 # At L=1 the pmos cascodes put 2 pF on the pair's drains, which diverts the
 # pair's signal near the crossover but not the loads' noise. The hold noise
@@ -61,9 +66,20 @@ PAIR = ("pfet_01v8_lvt", 0.5)
 # The tables hold no L=0.75, so its density is interpolated in 1/L.
 CASCODE = ("pfet_01v8_lvt", 0.75, 11.0)     # model, L, gm/ID at tt
 CASCODE_TABLES = (0.5, 1.0)
-NCASCODE = ("nfet_01v8", 0.5, 15.0)
-LOAD = ("nfet_01v8_lvt", 1.0, 14.5)         # first-stage load, mirrored by the second stage
-ZERO_HZ = 245e6           # nulling zero, three times the ss_hot crossover
+LOAD = ("nfet_01v8_lvt", 1.0, 14.5)         # first-stage load, copied by the second stage
+# Load degeneration: the pmos cascodes need firstp under about 0.7 V. With
+# 99 mV across the loads' poly the loop bench's operating point at ss_hot put
+# them in triode (Vds 0.128 V against vdsat 0.165 V); with 65 mV and vbc at
+# 0.175 V they keep 32 mV over saturation there and the pair 44 mV.
+DEGENERATION_V = 0.0645   # at the design current and tt resistance
+# res_high_po_5p73: R = rcon 68.05 ohm + rsheet 56.46 ohm/um * l (kit cell, tt)
+RS_END, RS_PER_UM = 68.05, 56.46
+# Nulling resistor: under 1/gm2, since a larger Rz lets the drivers' noise
+# through a wider band (hold 187, 199 and 223 uV at 200, 300 and 450 ohm) and
+# the lower phase margin settles sooner within the hold window. Output caps
+# of 0.25 and 0.49 pF took 3 to 10 uV off the noise but slowed the settling
+# (0.37 mV against 0.08 mV at ss_hot), so there are none.
+RZ_OHM = 90.0
 CM_SENSE_R = 500e3        # first-stage CM sense, five times the stage's output resistance
 CM_SENSE_ZERO = 1.3e6     # Hz, CF across each sense resistor
 RESET_L = 0.15
@@ -140,27 +156,35 @@ for corner in CORNERS:
 # First-stage cascodes and loads
 # ----------------------------------------------------------------------------
 cascode_w = 10 * round(side_a / density_between(*CASCODE, *CASCODE_TABLES) / 10)
-ncascode_w = round(side_a / density(NCASCODE[0], NCASCODE[1], NCASCODE[2])["id_w"])
 load_a = side_a + TRIM_A
 load_w = round(load_a / density(LOAD[0], LOAD[1], LOAD[2])["id_w"])
-log(f"cascodes {cascode_w}/{CASCODE[1]:g} and {ncascode_w}/{NCASCODE[1]:g}, "
-    f"loads {load_w}/{LOAD[1]:g} at {load_a * 1e6:.0f} uA")
+rs = DEGENERATION_V / load_a
+rs_l = round((rs - RS_END) / RS_PER_UM, 1)
+rs = RS_END + RS_PER_UM * rs_l
+log(f"cascodes {cascode_w}/{CASCODE[1]:g}, loads {load_w}/{LOAD[1]:g} at {load_a * 1e6:.0f} uA "
+    f"on {rs:.0f} ohm of res_high_po_5p73 (l {rs_l:g} um, {rs * load_a * 1e3:.0f} mV)")
 
 # ----------------------------------------------------------------------------
 # Second stage
 # ----------------------------------------------------------------------------
-second_a = SLEW * SLEW_MARGIN * SLEW_CAP
-second_units = math.ceil(second_a / (2 * UNIT_A))
-second_a = 2 * second_units * UNIT_A
-driver_w = round(load_w * second_a / load_a)
-log(f"second stage {second_a * 1e6:.0f} uA a side for {SLEW * SLEW_MARGIN / 1e6:.0f} V/us "
-    f"into {SLEW_CAP * 1e12:.1f} pF, {second_units} units on cmc and on vbp, driver {driver_w}/{LOAD[1]:g}")
+# The drivers copy the loads at the same current, so that their current
+# follows the loads through the same drop on the same poly, and the pmos
+# side carries that current in mirror units, the larger part on cmc.
+second_units = round(load_a / UNIT_A)
+second_a = second_units * UNIT_A
+cmc_units = second_units - second_units // 2
+driver_w = load_w
+if second_a < SLEW * SLEW_MARGIN * SLEW_CAP:
+    sys.exit(f"ota: {second_a * 1e6:.0f} uA a side is short of the slew rate")
+log(f"second stage {second_a * 1e6:.0f} uA a side ({SLEW * SLEW_MARGIN * SLEW_CAP * 1e6:.0f} uA for "
+    f"{SLEW * SLEW_MARGIN / 1e6:.0f} V/us into {SLEW_CAP * 1e12:.2f} pF), {cmc_units} units on cmc and "
+    f"{second_units - cmc_units} on vbp, drivers {driver_w}/{LOAD[1]:g} on two of the loads' resistors in parallel")
 
 for corner in CORNERS:
     driver_gm_id, vgs = gm_at_current(LOAD[0], LOAD[1], driver_w, second_a, corner)
     load_gm_id, _ = gm_at_current("pfet_01v8", UNIT_L, UNIT_W, UNIT_A, corner)
     low, high = 2 / driver_gm_id, 2 / load_gm_id
-    log(f"{corner:8s} first-stage output {vgs:.3f} V, saturation near {low:.2f} V (driver) and "
+    log(f"{corner:8s} first-stage output {vgs + rs * load_a:.3f} V with the loads' drop, saturation near {low:.2f} V (driver) and "
         f"{high:.2f} V (loads) against {OUTPUT_SWING[0]:.2f} and {SUPPLY[corner] - OUTPUT_SWING[1]:.2f} V")
     if low > OUTPUT_SWING[0] or high > SUPPLY[corner] - OUTPUT_SWING[1]:
         sys.exit(f"ota: the output stage leaves saturation within the swing at {corner}")
@@ -169,11 +193,12 @@ for corner in CORNERS:
 # Nulling resistor and first-stage CM sense
 # ----------------------------------------------------------------------------
 gm2 = LOAD[2] * second_a
-rz = 1 / gm2 + 1 / (2 * math.pi * ZERO_HZ * cc)
-rz_l = round((rz - RZ_END) / RZ_PER_UM, 2)
+rz_l = round((RZ_OHM - RS_END) / RS_PER_UM, 1)
+rz = RS_END + RS_PER_UM * rz_l
+log(f"Rz {rz:.0f} ohm ({rz * gm2:.2f}/gm2 at tt) of res_high_po_5p73, l {rz_l} um, "
+    f"right-half-plane zero near {gm2 / (2 * math.pi * cc * (1 - rz * gm2)) / 1e6:.0f} MHz at tt")
 cm_l = round((CM_SENSE_R - RCM_END) / RCM_PER_UM)
 cf_side = gmid.mim_side(1 / (2 * math.pi * CM_SENSE_ZERO * CM_SENSE_R))
-log(f"Rz {rz:.0f} ohm (1/gm2 {1 / gm2:.0f} ohm), zero at {ZERO_HZ / 1e6:.0f} MHz, l {rz_l} um")
 log(f"CM sense {CM_SENSE_R / 1e3:.0f} kohm (l {cm_l} um) with {cf_side} um MIM, zero at "
     f"{CM_SENSE_ZERO / 1e6:.1f} MHz")
 
@@ -199,10 +224,12 @@ log(f"OTA supply current {(2 * side_a + 2 * second_a) * 1e6:.0f} uA, {power * 1e
 print(f"ota.XT w={tail_units * UNIT_W:g} l={UNIT_L:g}")
 print(f"ota.XP[12] w={pair_w:g} l={PAIR[1]:g}")
 print(f"ota.XC[12] w={cascode_w:g} l={CASCODE[1]:g}")
-print(f"ota.XN[12] w={ncascode_w:g} l={NCASCODE[1]:g}")
 print(f"ota.XL[12] w={load_w:g} l={LOAD[1]:g}")
+print(f"ota.XRS[12] l={rs_l:g}")
+print(f"ota.XRC[12] l={rs_l:g}")
 print(f"ota.XM[12] w={driver_w:g} l={LOAD[1]:g}")
-print(f"ota.XM[3456] w={second_units * UNIT_W:g} l={UNIT_L:g}")
+print(f"ota.XM[34] w={cmc_units * UNIT_W:g} l={UNIT_L:g}")
+print(f"ota.XM[56] w={(second_units - cmc_units) * UNIT_W:g} l={UNIT_L:g}")
 print(f"ota.XR[12] l={cm_l:g}")
 print(f"ota.XCF[12] w={cf_side:g} l={cf_side:g}")
 print(f"ota.XRZ[12] l={rz_l:g}")
