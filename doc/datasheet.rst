@@ -166,12 +166,16 @@ transient. The tables name the run that made each figure.
 
 .. include:: datasheet_results.rst
 
-The output noise misses its limit at every corner. The hold-phase OTA
-contributes most of it, and seven recorded attempts to reduce it within the
-specification's 1 pF capacitors broke other rows (the design notes, section
-2.4). The stretch row for offset drift is not met either. The model agrees
-with the transistors within 3 dB at every corner with the core extracted,
-but not with the core's schematic (section 7). These items stand in
+The tables above come from the runs at 5c390fe, made with the OTA before its
+redesign for noise; the schematic-core and model runs have not been made
+again since, so the tables are not regenerated yet. With the quiet OTA
+(URBOS design notes, section 2.10) the sign-off run at ee94626, with the core
+extracted and the other blocks as schematics, reads an output noise of
+226.5, 239.1, 186.5 and 208.7 uV at tt, ss_hot, ss_cold and ff_cold against
+250 uV, and the README's results table gives every row of that run. In that
+run the row model_agreement misses at ss_hot (3.49 dB against 3 dB), the
+project's switch_stress row misses at ff_cold (1.9887 V against 1.98 V),
+and the stretch row for offset drift is not met. These items stand in
 signoff/pending with their reasons.
 
 6. Typical performance
@@ -268,8 +272,9 @@ listed in the following table.
      - At 1.8 V each output swings 0.43 to 1.37 V with every output device of
        the two-stage OTA saturated at ss_cold, which leaves +/-0.4 V per side.
    * - 20 MS/s instead of 50 MS/s
-     - The hold window of 22 ns leaves 4 ns of slewing and 17 ns of linear
-       settling to 0.75 mV at about 80 MHz of loop crossover. At 50 MS/s the
+     - The hold window of 22 ns leaves a few ns of slewing and the rest for
+       linear settling to 0.75 mV, at 35 to 56 MHz of loop crossover over the
+       corners. At 50 MS/s the
        window would be under 9 ns and the OTA would need more than twice the
        crossover, and current, at the same noise. The paper also measured its
        best SINAD at 20 MS/s (Table 3 of the paper).
@@ -281,10 +286,11 @@ listed in the following table.
        compensation
      - The paper chose cascode compensation to save power (section 4 of the
        paper). URBOS has power to spare (4.2 mW against the 6.5 mW limit), so
-       it keeps plain Miller capacitors, whose 2 pF also set the hold-phase
-       noise term 2kT/(beta Cc) that the noise budget counts on. The nulling
-       resistors place the zero at about 245 MHz, beyond the crossover, and
-       the planted fault that bypasses them fails the phase margin row.
+       it keeps plain Miller capacitors, whose 4.45 pF also set the
+       hold-phase noise. The nulling resistors sit under 1/gm2, which leaves
+       a right-half-plane zero near 490 MHz at ss_hot and settles within the
+       hold sooner than a higher phase margin would (URBOS design notes,
+       section 2.10).
    * - Offset trim added
      - The OTA's input offset appears about 2.5 times at the output because
        of the two resets, so the untrimmed output offset reaches several mV

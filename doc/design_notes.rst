@@ -245,6 +245,10 @@ and the larger Miller capacitors slow the output common mode's recovery
 after a full-scale step past the project's row. Closing the row needs loads
 at lower gm/ID, which the fixed cascode gate leaves no headroom for, or a
 larger capacitor than the specification's 1 pF. The design keeps attempt 3.
+A review of the landing at 7f726fd found that conclusion wrong (design
+review R17): the loads can be made quiet by degeneration instead of by a
+lower gm/ID, and the crossover can come down further than attempt 4 once
+Rz is chosen for settling. Section 2.10 records that redesign.
 
 2.5 Cascode gate below vss
 --------------------------
@@ -325,6 +329,104 @@ error in the copied difference with 1 or 2 um nmos units, whose drain
 followed itrim over 0.19 V (4 um units hold it within 0.7 %). A unit that
 follows gm1 must also keep its nodes tied while the supply ramps, for
 example with a start-up sink that hands over to the replica.
+
+2.10 The quiet OTA (design review R17)
+--------------------------------------
+
+With the noise bench of this issue (each source counted once, the boosted
+gates at the circuit's own levels) the OTA of section 2.4 reads 349.3 uV at
+ss_hot, 311 uV of it in hold. The redesign removed the nmos cascodes, put
+each first-stage load on a poly resistor, and made the second-stage drivers
+copies of the loads with their sources joined on two of the loads'
+resistors in parallel: at the same density and the same drop they carry the
+loads' current at every corner, so the output common-mode loop and its
+replica bias (vbcm) are kept, and the shared resistor leaves the
+differential gm2 whole. Each attempt was run with the core extracted and
+the other blocks on their schematic, one bench at a time at ss_hot, in the
+following table (noise total with its hold part, and the loop bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - Attempt
+     - Change tried
+     - Figure
+   * - 1
+     - Loads on 200 ohm (99 mV), no nmos cascodes, drivers on 100 ohm
+       shared, 25 pmos units on the second stage, Cc 3.9 pF, Rz 300 ohm
+     - 255.6 uV (hold 199.3), PM 81.2 deg, crossover 40.4 MHz, CM margin
+       105.9 deg; the drivers now carry the most hold noise (88 uV each)
+   * - 2
+     - As 1 with Rz 200 or 450 ohm
+     - 245.9 and 275.0 uV, PM 74.7 and 90.7 deg: a larger Rz lets the
+       drivers' noise through a wider band
+   * - 3
+     - As 1 with each driver on its own resistor (degenerated in the
+       differential mode too), with Rz 300 or 200 ohm or Cc 4.8 pF
+     - 258.4, 263.8 and 249.4 uV at PM 52.4, 46.5 and 57.7 deg; withdrawn
+   * - 4
+     - As 2 with 0.49 pF from each output to vss, and with Cc 4.8 pF
+     - 234.8 and 227.8 uV; but the operating point put the pmos cascodes in
+       triode at ss_hot (Vds 0.128 V against vdsat 0.165 V) and the DC loop
+       gain fell to 54.5 dB (68.3 dB before)
+   * - 5
+     - As 4 with the loads' drop cut to 65 mV (130 ohm) and vbc raised from
+       0.146 to 0.175 V (six mirror units into XRC)
+     - 231.5 uV, cascodes 32 mV and pair 44 mV over saturation at ss_hot,
+       DC loop gain 58.4 dB (66.7 dB at ss_cold); on the whole circuit the
+       settling bench read 3.93 mV at ss_hot and the output common mode
+       ended hold 34.4 mV from vcm at tt. The vbcm diode at XDP's density
+       (8 um, from 6.1 um) brought the common mode to 7.7 to 11.8 mV over
+       the corners; settling stayed open
+   * - 6
+     - As 5 with the tail at 64 units, or drivers 1.5 times the loads on
+       three resistors (with Cc 3.9 to 4.3 pF and the tail at 48 or 56
+       units)
+     - settling 3.15 mV; 253.8 to 261.7 uV with settling 1.41 to 1.87 mV
+       (PM 80.9 to 83.8 deg, too damped); withdrawn
+   * - 7
+     - Loads as 5, no output caps, Cc 3.9 pF with Rz 200 or 125 ohm, Cc 4.3
+       pF with Rz 125 ohm, Cc 3.9 pF with 0.25 pF output caps
+     - 250.7, 246.3, 242.4 and 244.6 uV; settling 0.44, 0.13, 0.21 and
+       0.26 mV: a lower phase margin (71 to 73 deg) settles sooner
+   * - 8
+     - Cc 4.8 pF with Rz 125 ohm, with and without 0.25 pF output caps;
+       Cc 5.4 pF; Cc 4.3 pF with Rz 91 ohm
+     - 237.5, 232.4, 233.5 and 240.9 uV; settling 2.06, 1.55, 6.34 and
+       0.21 mV: from about 4.6 pF the second stage slews too long for the
+       hold window
+   * - 9
+     - Cc 4.3 pF, Rz 91 ohm with 0.25 pF output caps; Cc 4.45 pF, Rz 91
+       ohm without
+     - 236.2 and 239.1 uV, settling 0.37 and 0.08 mV; the second is kept
+
+The kept OTA (attempt 9, second case) reads the figures of the following
+paragraph at the four corners. Its hold noise is flat at about 14 nV/rtHz
+at the output up to the closed-loop bandwidth near 100 MHz (density of the
+hold .noise run of attempt 7's last case), so at a settling-limited
+bandwidth the figure falls only with a lower in-band density. At ss_hot the
+drivers carry the largest part (72 uV each), then each load with its
+resistor (60 uV) and each device of the pair (50 uV). The loads' drop is
+held by the pmos cascodes' headroom, and a pair with more gm/ID needs a
+shorter or wider device than the offset and Cx budgets allow (section 2.4,
+attempts 2 and 7). The aim of 225 uV at the worst corner is not reached;
+the row's 250 uV is.
+
+Single-bench runs of the kept OTA at ee94626 (signoff sim, one bench and
+corner at a time), core extracted, other blocks on their schematic, at tt, ss_hot,
+ss_cold and ff_cold: noise 226.5, 239.1, 186.5 and 208.7 uV (hold part
+171.7, 178.9, 136.7 and 158.0 uV); phase margin 69.4, 71.0, 71.2 and 68.5
+deg at crossovers of 43.3, 34.5, 49.3 and 55.6 MHz; common-mode margin 95.9
+deg at worst, and the common-mode loop's phase never passes -180 deg below
+its crossover (lower gain margin at least 31.9 dB, the loop gain at 100 Hz);
+settling 0.031, 0.081, 0.063 and 0.014 mV; DC loop gain 58.4 dB at ss_hot.
+
+With the Miller capacitors wired past the nulling resistors (the planted
+fault bypass_nulling_resistors) the loop bench read 62.3 deg at ff_cold and
+64.4 deg at ss_hot on attempt 5, and the kept OTA's Rz already sits under
+1/gm2, so the fault no longer fails the phase-margin row; it stays in the
+sign-off configuration as a listed miss (signoff/pending).
 
 3. Testbenches
 ==============

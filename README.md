@@ -20,7 +20,7 @@ offset trim.
   vcm ---[XSIN]---+--- bp_n ---||Cs-||---+--- xn ---> OTA inp     outn ---+--> stage_load
                                               ||Ch-||<--------------------+
   clk ---> clkgen ---> phi1 phi1e phi2 (and complements)
-  ibias -> bias ---> vbp vbn vbc vbcm itrim ---> trim_dac <--- trim[5:0]
+  ibias -> bias ---> vbp vbc vbcm itrim ---> trim_dac <--- trim[5:0]
   outp, outn ---> cmfb ---> cmc (second-stage CM gates)
 ```
 
@@ -42,35 +42,38 @@ its last column.
 
 | Row | Limit | Worst | Corner | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typical | at most 16 mV | 1.314 | tt | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| function | at most 16 mV | 1.38 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| settling | at most 0.75 mV | 0.0571 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| sfdr | at least 64 dB | 78.97 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| sfdr_stretch | at least 70 dB | 78.97 | ss_cold | stretch, met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| noise | at most 250 uV | 349.1 | ss_hot | not met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| offset_trimmed | at most 1 mV | 0.385 | tt sample 17 | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| offset_untrimmed | reported mV | 14.31 | tt sample 11 | reported | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| offset_drift | at most 1.5 mV | 2.823 | tt sample 10 | stretch, not met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| trim_range | at least 4 codes | 12 | tt sample 11 | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| gain_error | at least -0.5, at most 0.5 % | -0.0426 | tt sample 10 | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| phase_margin | at least 55 deg | 64.78 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| cm_phase_margin | at least 45 deg | 82.4 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| startup | at most 16 mV | 8.479 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| power | at most 6.5 mW | 4.231 | tt | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| model_agreement | at most 3 dB | 2.597 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| x_common_mode | at most 100 mV | 87.04 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| output_common_mode | at most 30 mV | 25.71 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| switch_stress | at most 1.98 V | 1.969 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
-| trim_end_phase_margin | at least 55 deg | 66.9 | tt code=0 | met | extracted sh_core, other blocks schematic | signoff run at 5c390fe |
+| function_typical | at most 16 mV | 1.793 | tt | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| function | at most 16 mV | 2.093 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| settling | at most 0.75 mV | 0.0811 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| sfdr | at least 64 dB | 79.3 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| sfdr_stretch | at least 70 dB | 79.3 | ss_cold | stretch, met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| noise | at most 250 uV | 239.1 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| offset_trimmed | at most 1 mV | 0.526 | tt sample 13 | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| offset_untrimmed | reported mV | 11.95 | tt sample 17 | reported | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| offset_drift | at most 1.5 mV | 2.547 | tt sample 10 | stretch, not met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| trim_range | at least 4 codes | 16 | tt sample 17 | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| gain_error | at least -0.5, at most 0.5 % | -0.1049 | tt sample 13 | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| phase_margin | at least 55 deg | 68.51 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| cm_phase_margin | at least 45 deg | 95.89 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| startup | at most 16 mV | 5.329 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| power | at most 6.5 mW | 4.2 | tt | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| model_agreement | at most 3 dB | 3.492 | ss_hot | not met | model figure, fitted from and compared with the whole circuit (extracted sh_core, other blocks schematic) | signoff run at ee94626 |
+| x_common_mode | at most 100 mV | 59.1 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| output_common_mode | at most 30 mV | 11.23 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| switch_stress | at most 1.98 V | 1.989 | ff_cold | not met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| cm_gain_margin | at least 10 dB | 31.9 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| trim_end_phase_margin | at least 55 deg | 69.44 | tt code=0 | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
 
-The rows switch_stress, x_common_mode, output_common_mode and
-trim_end_phase_margin are the project's own. The datasheet (doc/datasheet.rst)
+The rows switch_stress, x_common_mode, output_common_mode, cm_gain_margin
+and trim_end_phase_margin are the project's own. The datasheet (doc/datasheet.rst)
 gives the same rows with the core's schematic and the model's figures. Rows that are not met stand in
 signoff/pending with their figure and reason, so the run ends in SIGNOFF
-OPEN, not PASS. The noise row is open after the attempts recorded in
-doc/design_notes.rst (section 2.4): the lowest estimate reached, 250.7 uV at
-ss_hot with the core extracted, cost the output common-mode row, and the
-design keeps the OTA that meets every other row.
+OPEN, not PASS. The noise row is met at every corner since the OTA's
+redesign for noise (URBOS design notes, section 2.10): 226.5, 239.1, 186.5 and
+208.7 uV at tt, ss_hot, ss_cold and ff_cold in the run named in the table,
+against 250 uV; the aim of 225 uV at the worst corner is not reached. The
+model_agreement row misses at ss_hot and the switch_stress row at ff_cold
+after that redesign; both stand in signoff/pending.
 
 The sfdr bench also prints the CPU time of one clock period of the whole
 circuit (cpu_s_per_period). In the clean-clone CI run of b6ae976, with the
@@ -107,9 +110,10 @@ units read about 4.4 % high on Cs and Ch alike.
 stress benches at six crossings of the specification's ranges that the
 sign-off corners leave out, and prints the table of doc/crossings.rst. It is
 not part of CI. In the run at daff866 every row held at every crossing
-except noise, which is open at the sign-off corners too, and the stress
-row, which read 1.9802 V at ff with 1.89 V, -40 C and high passives. Both
-stand in signoff/pending.
+except noise, which was open at the sign-off corners too, and the stress
+row, which read 1.9802 V at ff with 1.89 V, -40 C and high passives. That
+run was made with the OTA before its redesign for noise, and the crossings
+have not been run again since; both items stand in signoff/pending.
 
 ## 5 Real-number model
 
@@ -140,7 +144,7 @@ transistors' SFDR.
 With the core's schematic in place of its layout (`make schematic`, run at
 5c390fe), the difference reads 1.51 to 6.32 dB and misses 3 dB at tt, ss_hot
 and ss_cold. The model has no term for the square of the input slope at the
-sampling edge or for the input during hold (doc/design_notes.rst, section 5),
+sampling edge or for the input during hold (URBOS design notes, section 5),
 and which of them sets the larger difference on the schematic core was not
 separated. That miss stands in signoff/pending.
 
@@ -187,10 +191,12 @@ noise raw file of 7,750 vectors.
 The configurations carry three planted faults (tests/faults), each a patch
 that the faults check applies to a copy of the project. In
 signoff/urbos.toml the Miller capacitors are wired past their nulling
-resistors, and the row phase_margin must fail (43.5 degrees at ff_cold in
-the run at 5c390fe). Also in signoff/urbos.toml both Miller capacitors are
-drawn at twice their width, and the row settling must fail (7.83 mV at
-ss_hot in the run at 5c390fe, three corners over the limit). The same fault
+resistors, and the row phase_margin was to fail (43.5 degrees at ff_cold in
+the run at 5c390fe). With the quiet OTA, whose Rz sits under 1/gm2, it no
+longer does (62.0 to 64.4 degrees in the run at ee94626), so it stands in
+signoff/pending as a listed miss. Also in signoff/urbos.toml both Miller
+capacitors are drawn at twice their width, and the row settling must fail
+(7.6 to 62.0 mV at every corner in the run at ee94626). The same fault
 moves the model's fitted parameters and SFDR (section 5). In signoff/sh_core.toml one array
 unit's top plate is left off its X finger, the layout is drawn again, and
 LVS must fail.
