@@ -89,6 +89,12 @@ def log(text):
     sys.stderr.write(text + "\n")
 
 
+def poly_5p73(ohm):
+    """Length (0.1 um step) of a res_high_po_5p73 near `ohm`, and its resistance."""
+    length = round((ohm - RS_END) / RS_PER_UM, 1)
+    return length, RS_END + RS_PER_UM * length
+
+
 def density(model, length, gm_id, corner="tt"):
     return gmid.at_gm_id(model, length, gm_id, corner)
 
@@ -158,9 +164,7 @@ for corner in CORNERS:
 cascode_w = 10 * round(side_a / density_between(*CASCODE, *CASCODE_TABLES) / 10)
 load_a = side_a + TRIM_A
 load_w = round(load_a / density(LOAD[0], LOAD[1], LOAD[2])["id_w"])
-rs = DEGENERATION_V / load_a
-rs_l = round((rs - RS_END) / RS_PER_UM, 1)
-rs = RS_END + RS_PER_UM * rs_l
+rs_l, rs = poly_5p73(DEGENERATION_V / load_a)
 log(f"cascodes {cascode_w}/{CASCODE[1]:g}, loads {load_w}/{LOAD[1]:g} at {load_a * 1e6:.0f} uA "
     f"on {rs:.0f} ohm of res_high_po_5p73 (l {rs_l:g} um, {rs * load_a * 1e3:.0f} mV)")
 
@@ -193,8 +197,7 @@ for corner in CORNERS:
 # Nulling resistor and first-stage CM sense
 # ----------------------------------------------------------------------------
 gm2 = LOAD[2] * second_a
-rz_l = round((RZ_OHM - RS_END) / RS_PER_UM, 1)
-rz = RS_END + RS_PER_UM * rz_l
+rz_l, rz = poly_5p73(RZ_OHM)
 log(f"Rz {rz:.0f} ohm ({rz * gm2:.2f}/gm2 at tt) of res_high_po_5p73, l {rz_l} um, "
     f"right-half-plane zero near {gm2 / (2 * math.pi * cc * (1 - rz * gm2)) / 1e6:.0f} MHz at tt")
 cm_l = round((CM_SENSE_R - RCM_END) / RCM_PER_UM)
