@@ -428,6 +428,20 @@ fault bypass_nulling_resistors) the loop bench read 62.3 deg at ff_cold and
 1/gm2, so the fault no longer fails the phase-margin row; it stays in the
 sign-off configuration as a listed miss (signoff/pending).
 
+2.11 Rows missed after the quiet OTA
+-------------------------------------
+
+The sign-off run at ee94626 (core extracted) missed two rows that the OTA
+before the redesign met. The stress bench read 1.9887 V at ff_cold against
+the project's 1.98 V: Vds of the output pfet XM4 in the DC case at 51.1 ns,
+the third period after the operating point, where the output common mode is
+still about 0.3 V from the start, outn sits at vss through the hold and the
+clock edge kicks it to -0.10 V. The model bench read 3.49 dB at ss_hot
+against 3 dB (model 80.8 dB, transistors 84.3 dB), with parameters still
+fitted to one whole-circuit ramp run. Neither is mended yet; both stand in
+signoff/pending, the second until the model takes its parameters from block
+runs (design review R18).
+
 3. Testbenches
 ==============
 
