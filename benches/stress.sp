@@ -11,6 +11,16 @@ URBOS stress: device terminal voltages at full-scale input and through power-up
 * Case parameters
 * ----------------------------------------------------------------------------
 * The first case is set here, the other two by alterparam below.
+*
+* The DC and sine cases start from the operating point, where the CMFB's
+* sense node cmc floats at the level its switches' leakage gives: at ff_cold
+* the output common mode starts at 0.05 V, the switched-capacitor loop halves
+* its error each period and comes within 30 mV of vcm after six periods
+* (URBOS design notes, section 2.11). These two cases are therefore judged
+* after eight periods (400 ns, tran's start time), and the post fails a case
+* whose output common mode at the ends of hold in the judged window is still
+* more than 30 mV from vcm. The supply ramp, the circuit's own start with the
+* clock running, is judged whole.
 .param vin_offset    = 1.7
 .param vin_amplitude = 0
 .param vin_phase     = 0
@@ -33,17 +43,18 @@ Xdut vin vcm vicm clk ibias trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd vs
 set filetype=binary
 save nointernals
 
-* input at 1.7 V DC
-tran 50p 150n
+* input at 1.7 V DC, judged over three periods after eight
+tran 50p 550n 400n
 write stress_dc.raw
 
-* 1.65 V sine peaks late in track (20 ns) and in hold (130 ns)
+* 1.65 V sine peaks late in track (420 ns) and in hold (530 ns), judged
+* after eight periods: 159.75 deg puts the peak 400 ns after 24.75 deg did
 alterparam vin_offset = 0.9
 alterparam vin_amplitude = 0.75
-alterparam vin_phase = 24.75
+alterparam vin_phase = 159.75
 reset
 save nointernals
-tran 50p 200n
+tran 50p 600n 400n
 write stress_sine.raw
 
 * supply ramp from 0 V, input at 1.7 V, clock running

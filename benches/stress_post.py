@@ -5,12 +5,20 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from urbos import rawfile, record, stress  # noqa: E402
 
 LIMIT_V = 1.98
 SHOWN = 8
+
+# The DC and sine cases are judged after the output common mode has settled
+# from the operating point (see the deck); the output_common_mode row's limit
+# says when it has.
+SETTLED_CM_V = 0.030
+SETTLED_CASES = ("dc", "sine")
 
 # nfet_g5v0d10v5 and pfet_g5v0d10v5 ratings, as their names give them
 GATE_5V_RATING = 5.0
@@ -20,6 +28,27 @@ DRAIN_5V_RATING = 10.5
 def where(peak):
     return (f"{peak.pair} of {peak.device} ({peak.model.removeprefix('sky130_fd_pr__')}), "
             f"{peak.case} case, {peak.time * 1e9:.2f} ns")
+
+
+def settled_cm(folder, raw_name, case):
+    """Largest output CM distance from vcm at the ends of hold in the record."""
+    traces = rawfile.read(folder / raw_name, ["v(outp)", "v(outn)", "v(vcm)", "v(clk)", "v(vdd)"])
+    time = traces["time"]
+    high = traces["v(clk)"] > traces["v(vdd)"] / 2
+    rising = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    ends = [np.searchsorted(time, time[index] - 0.5e-9) for index in rising]
+    ends = [index for index in ends if index > 0]
+    if not ends:
+        raise stress.StressError(f"{raw_name}: no end of hold in the judged record")
+    cm = (traces["v(outp)"] + traces["v(outn)"]) / 2 - traces["v(vcm)"]
+    worst = float(np.max(np.abs(cm[ends])))
+    print(f"{case}_settled_cm_mv = {worst * 1e3:.2f}")
+    if worst > SETTLED_CM_V:
+        raise stress.StressError(
+            f"{raw_name}: the output common mode is {worst * 1e3:.1f} mV from vcm at an end "
+            f"of hold in the judged record, more than {SETTLED_CM_V * 1e3:.0f} mV: the case "
+            f"has not settled from its operating point")
+    return worst
 
 
 def main():
@@ -41,6 +70,8 @@ def main():
             raise stress.StressError(f"{raw_name} ends at {traces['time'][-1]:.4g} s, "
                                      f"before the {stop:.4g} s of its tran")
         case = Path(raw_name).stem.removeprefix("stress_")
+        if case in SETTLED_CASES:
+            settled_cm(folder, raw_name, case)
         peaks = stress.device_peaks(devices, traces, case, stress.LOW_VOLTAGE)
         for path, peak in peaks.items():
             per_device[path] = stress.larger(per_device.get(path), peak)

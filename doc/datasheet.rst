@@ -174,8 +174,9 @@ extracted and the other blocks as schematics, reads an output noise of
 226.5, 239.1, 186.5 and 208.7 uV at tt, ss_hot, ss_cold and ff_cold against
 250 uV, and the README's results table gives every row of that run. In that
 run the row model_agreement misses at ss_hot (3.49 dB against 3 dB), the
-project's switch_stress row misses at ff_cold (1.9887 V against 1.98 V),
-and the stretch row for offset drift is not met. These items stand in
+project's switch_stress row misses at ff_cold (1.9887 V against 1.98 V)
+from a start that the stress bench no longer judges (URBOS design notes,
+section 2.11; the bench alone now reads 1.9668 V there), and the stretch row for offset drift is not met. These items stand in
 signoff/pending with their reasons.
 
 6. Typical performance

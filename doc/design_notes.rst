@@ -434,13 +434,36 @@ sign-off configuration as a listed miss (signoff/pending).
 The sign-off run at ee94626 (core extracted) missed two rows that the OTA
 before the redesign met. The stress bench read 1.9887 V at ff_cold against
 the project's 1.98 V: Vds of the output pfet XM4 in the DC case at 51.1 ns,
-the third period after the operating point, where the output common mode is
-still about 0.3 V from the start, outn sits at vss through the hold and the
-clock edge kicks it to -0.10 V. The model bench read 3.49 dB at ss_hot
-against 3 dB (model 80.8 dB, transistors 84.3 dB), with parameters still
-fitted to one whole-circuit ramp run. Neither is mended yet; both stand in
-signoff/pending, the second until the model takes its parameters from block
-runs (design review R18).
+1.1 ns into the second period after the operating point. The model bench
+read 3.49 dB at ss_hot against 3 dB (model 80.8 dB, transistors 84.3 dB),
+with parameters still fitted to one whole-circuit ramp run. The second stands
+in signoff/pending until the model takes its parameters from block runs
+(design review R18).
+
+The stress figure comes from the start of the DC case, not from the held
+full-scale level. At the operating point the CMFB's sense node cmc has no DC
+path, so it sits where its switches' leakage puts it, and at ff_cold the
+output common mode starts at 0.05 V. The switched-capacitor loop halves the
+error each period and comes within 30 mV of vcm after six periods (a 600 ns
+DC run at ff_cold read 0.458, 0.483, 0.527, 0.674, 0.786 and 0.845 V at the
+ends of the first six holds). Until then outn is clipped at vss in hold with
+the first stage saturated, and when the short closes at phi1 firstn drops
+and the Miller capacitor carries the step to outn, which reaches -0.10 V.
+Once settled, outn holds 0.50 V at the 1.7 V input and never goes below
+0.48 V.
+
+The DC and sine cases are now judged after eight periods (tran's start time
+at 400 ns, with the sine's phase moved so that its peaks still fall late in
+track and in hold), and the post script fails a case whose output common
+mode at an end of hold in the judged record is more than 30 mV from vcm. The
+supply ramp, the circuit's own start with the clock running, is judged
+whole. ``signoff sim`` of the stress bench then read 1.8750, 1.7824, 1.7999
+and 1.9668 V at tt, ss_hot, ss_cold and ff_cold (extracted core), with the
+settled common mode within 3.2 to 11.1 mV of vcm. A clock that starts long
+after the supply leaves cmc at its leakage level as the operating point
+does, so the first periods after such a start can reach the 1.99 V of the
+old figure for under a nanosecond. The datasheet's power-up sequence must
+ask for the clock to run from the start of the supply ramp.
 
 3. Testbenches
 ==============

@@ -72,8 +72,13 @@ OPEN, not PASS. The noise row is met at every corner since the OTA's
 redesign for noise (URBOS design notes, section 2.10): 226.5, 239.1, 186.5 and
 208.7 uV at tt, ss_hot, ss_cold and ff_cold in the run named in the table,
 against 250 uV; the aim of 225 uV at the worst corner is not reached. The
-model_agreement row misses at ss_hot and the switch_stress row at ff_cold
-after that redesign; both stand in signoff/pending.
+model_agreement row misses at ss_hot after that redesign and stands in
+signoff/pending. The switch_stress row missed at ff_cold in that run because
+the stress bench judged its DC case from the operating point, where the
+common-mode loop has not settled; it now judges the DC and sine cases after
+eight periods (URBOS design notes, section 2.11), and `signoff sim` of the
+stress bench alone, core extracted, reads 1.9668 V at ff_cold and 1.8750 V
+at tt.
 
 The sfdr bench also prints the CPU time of one clock period of the whole
 circuit (cpu_s_per_period). In the clean-clone CI run of b6ae976, with the
