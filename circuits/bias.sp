@@ -21,7 +21,9 @@ XDC vbcm vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 * pfet_01v8_lvt and their |VGS| move together. The OTA's degenerated loads
 * raise firstp, so vbc sits at 0.175 V: the loop bench's operating point
 * leaves the pair 0.04 to 0.14 V and the cascode 0.03 to 0.22 V over
-* saturation at the four corners, least at ss_hot for both.
+* saturation at the four corners, least at ss_hot for both. At ff and
+* 85 C the pair's |VGS| falls to 0.48 V and the cascode drops into triode,
+* which costs the loop about 13 dB of DC gain (URBOS crossings, section 4).
 * The cascode gates take several pF from the pair's drains, so vbc is
 * driven stiffly and held by XCC, or it dips below vss at a phase change.
 XPC1 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ copy of XDP, six give 120 uA into XRC

@@ -98,3 +98,46 @@ Every other row held at every crossing. The tightest were the phase margin
 at ss_hot_low_passives (59.3 degrees against 55), the settling error at
 ff_hot_low_supply (0.416 mV against 0.75 mV) and the X common mode at
 ss_hot_low_passives (83.6 mV against 100 mV).
+
+4. Timing and the fast hot crossing
+===================================
+
+The timing bench (benches/timing.sp) was run at ff_hot_low_supply with
+every block as its schematic netlist, through a scratch configuration on
+the tree of 1fe818b with the bench added. Its figures are listed in the
+following table beside its project rows.
+
+===================== =========== =================
+Row                   Limit       ff_hot_low_supply
+===================== =========== =================
+clock_gap_min         min 0.4 ns  0.625
+clock_gap_max         max 1.2 ns  1.391
+early_phase_lead      min 0.3 ns  0.850
+hold_window           min 22 ns   23.28
+boosted_gate_settling max 1 mV    0.955
+phi2_fall_after_clk   reported    0.291 ns
+===================== =========== =================
+
+The gap bound of 1.2 ns is set for the slow corners only; at this crossing
+the gap is as long as at tt (1.71 ns), and no window closes. The function
+error of 3.2 mV and the settling error of 0.42 mV that the run at daff866
+read here, ten times the other crossings, therefore do not come from the
+clock. They come from the OTA's DC loop gain. The loop bench at 100 Hz read
+45.5 dB at ff, 1.71 V, 85 C, 45.7 dB at ff, 1.89 V, 85 C, 52.2 dB at tt,
+1.71 V, 85 C and 62.2 dB at ff_cold (schematic runs on the tree of 1fe818b),
+and the function bench read 4.84 mV at this crossing with the quiet OTA,
+a plain gain error of about -0.55 % (+4.1 mV at -0.8 V, -4.8 mV at +0.8 V),
+which 1/188 of loop gain accounts for. The settling bench read 0.332 mV.
+
+At ff and 85 C the hold-phase operating point leaves 0.378 V across the
+input pair and its cascode (0.513 V at ff_cold). The cascode XC1 then sits
+at 0.090 V of Vds against 0.204 V of saturation voltage and its output
+conductance rises sevenfold, and the pair is at the edge of saturation, so
+the first stage loses about 13 dB and gm1 a further 3 dB. vbc is a fixed
+level and the pair's |VGS| falls with temperature and fast process while
+firstp stays near 0.59 V. A longer XRC, which raises vbc, left the gain
+unchanged (the pair went into triode instead), and raising vicm from 0.5 to
+0.6 V gave 50.9 dB. Both rows that this moves hold here with margin (16 mV
+and 0.75 mV), and no sign-off corner is fast and hot, so the case is kept
+as a finding: a bias that moves vbc with the input common mode would be
+the mend.

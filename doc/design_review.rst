@@ -184,9 +184,14 @@ built yet and stands in signoff/pending.
      - No bench measures the clock budgets at the switch gates, the phi1e
        lead, the hold window or phi2's fall after clk.
      - serious
-     - pending: a timing bench on the whole circuit.
-     - not covered yet, the next issue; signoff/pending
-       review_r20_timing_bench
+     - A timing bench on the whole circuit (benches/timing.sp) at 0.15 and
+       1.65 V input, with the budgets as project rows; the fast hot
+       crossing's error traced to the OTA's gain (URBOS crossings,
+       section 4).
+     - timing bench rows clock_gap_min, clock_gap_max, early_phase_lead,
+       hold_window, boosted_gate_settling and phi2_fall_after_clk;
+       clock_gap_max (slow corners) and boosted_gate_settling (tt, ff_cold)
+       miss and stand in signoff/pending
    * - R21
      - model_fit and trim read ngspice errors on stdout only, and trim
        accepted a record that stopped after two of its three periods.
@@ -239,12 +244,11 @@ coverage.
      - loop and settling benches
    * - Gaps of 1.5 ns leave exactly 22 ns of hold
      - gaps at most 1.2 ns at the ss corners
-     - not covered yet: the timing bench is not built and stands in
-       signoff/pending (R20)
+     - timing bench rows hold_window and clock_gap_max (the latter missed,
+       signoff/pending)
    * - The non-overlap at the clkgen outputs is not the one at the gates
      - gaps measured at the gates, after the bootstrap delay
-     - not covered yet: the timing bench is not built and stands in
-       signoff/pending (R20)
+     - timing bench rows clock_gap_min and clock_gap_max
    * - The CM loop's load is larger in track than in hold
      - the row reports the worse of track and hold
      - row cm_phase_margin
