@@ -5,7 +5,7 @@
 
 * input switches
 XBIP  vin  gin_p phi1 phi1b vdd vss bootstrap_switch
-XSIP  bp_p gin_p vin  vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58     $ Ron varies 10.62 ohm over 0.15 to 1.65 V, extracted, ss_hot, budget 12
+XSIP  bp_p gin_p vin  vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58     $ Ron varies 11.25 ohm over 0.15 to 1.65 V, extracted, ss_hot, budget 12
 XBIN  vcm  gin_n phi1 phi1b vdd vss bootstrap_switch
 XSIN  bp_n gin_n vcm  vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58     $ matches XSIP
 

@@ -72,12 +72,14 @@ MIM_EDGE = 0.15              # um, drawn-to-effective growth of each side
 BOOSTER_FIXED = {
     "XMCH":  (4, 0.5),    # top back to vdd within the off phase, ss_cold
     "XMBOT": (2, 0.5),    # current-limited, bot within 3 mV of vss by turn-on, ss_cold
-    "XMTG":  (6, 0.5),    # input switch Ron spread 8.3 ohm at ss_cold, gate settled in 8 ns
+    "XMTG":  (6, 0.5),    # input switch Ron spread 8.1 ohm at ss_cold, gate settled in 8 ns
     "XMIN":  (8, 0.15),   # turn-on at 1.65 V input within 0.45 ns, ss_cold
     "XMPU":  (1, 0.15),   # local clk inverter for the gate of XMTG
     "XMKI":  (1, 0.15),   # local clk inverter for the gate of XMTG
     "XMCA":  (12, 0.5),   # nfet_g5v0d10v5 at its minimum length, fast turn-off
     "XMPD":  (8, 0.15),   # gate collapse opens XMIN before XMBOT moves bot
+    "XMWV":  (3, 0.35),   # well to vdd, lvt at its minimum length, holds the floating well, ss_cold
+    "XMWT":  (1, 0.35),   # well to top, its channel loads top in track
 }
 L_SWITCH = 0.15
 STEP = 2.0                   # um, width step of the switches

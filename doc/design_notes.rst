@@ -146,6 +146,26 @@ from vicm for up to 15 ns at ss_cold, which the bench read as switch
 current, so the ramps now come late in track and Ron is taken from the
 difference of the rising and falling crossings (10.62 ohm at ss_hot).
 
+1.7 Booster wells at power-up (R19)
+-----------------------------------
+
+XMCH and XMTG had their n-well on the boost capacitor's top plate. In the
+stress bench's supply ramp the top stays near vss until XMCH conducts at
+about 1 V of vdd, so XMCH's p+ at vdd sat 0.78 to 1.0 V above its well in
+all four boosters, a vertical pnp that injects into the substrate at every
+power-up. The well now has its own net with two lvt pfets: XMWV ties it to
+vdd while vdd is the higher, XMWT to top while top is the higher. With top
+near vdd in the off phase neither conducts, and the floating well takes the
+steps of top and of the gate. A 1 um XMWV let the well sink 0.36 V below vdd
+at ss_cold, so it is 3 um. XMWT at 3 um loads top in track and added 0.3 ohm
+to the input switch's on-resistance spread at ss_hot, so it stays at 1 um.
+The stress bench, core extracted, then read a largest forward bias of 0.223,
+0.216, 0.258 and 0.231 V at tt, ss_hot, ss_cold and ff_cold against the
+project's 0.4 V row, and switch_stress 1.874, 1.777, 1.829 and 1.967 V. The
+drawn core grew to 161.1 by 185.9 um, and its spread reads 11.25 ohm at
+ss_hot. The sfdr bench alone read 77.68 dB at ss_cold, 1.6 dB below the
+sign-off run at ee94626.
+
 2. OTA and common-mode loop
 ===========================
 

@@ -176,10 +176,11 @@ built yet and stands in signoff/pending.
      - Every corner, supply ramp: XMCH's p+ at vdd sits 0.78 to 1.0 V above
        its n-well in all four boosters.
      - serious
-     - pending: a junction forward-bias row and a power-up path for the
-       booster wells.
-     - not covered yet, the next issue; signoff/pending
-       review_r19_junction_forward_bias
+     - A well switch in every booster (XMWV to vdd, XMWT to the capacitor's
+       top) holds the n-well at the higher of the two from the start of the
+       supply ramp (URBOS design notes, section 1.7).
+     - stress bench, project row junction_forward_bias (at most 0.4 V) at
+       every corner, supply ramp included
    * - R20
      - No bench measures the clock budgets at the switch gates, the phi1e
        lead, the hold window or phi2's fall after clk.

@@ -378,10 +378,12 @@ def mim_side(devices, name):
 # Booster
 # ----------------------------------------------------------------------------
 # Devices on the boosted gate and top plate sit at the right, next to the
-# switch. Devices that the list does not name follow them.
-BOOSTER_ORDER = ["XMBOT", "XMPD", "XMKI", "XMPU", "XMIN", "XMTR", "XMCA", "XMTG", "XMCH"]
+# switch. Devices that the list does not name follow them. The well track
+# lies beside top, which it follows in track, because its charge comes from
+# the boost capacitor and any coupling to a clock or vss widens the Ron spread.
+BOOSTER_ORDER = ["XMBOT", "XMPD", "XMKI", "XMPU", "XMIN", "XMTR", "XMCA", "XMTG", "XMCH", "XMWV", "XMWT"]
 BOOSTER_PORTS = ["in", "gate", "clk", "clkb", "vdd", "vss"]
-BOOSTER_SLOTS = ["gate", "top", "in", "bot", "mid", "pg", "vss", "vdd", "clkb", "clk"]
+BOOSTER_SLOTS = ["gate", "top", "well", "in", "bot", "mid", "pg", "vss", "vdd", "clkb", "clk"]
 BOOTSTRAPPED = ["in", "gate"]
 ROW_Y = 1.0
 
