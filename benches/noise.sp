@@ -62,8 +62,9 @@ Vdc_cm   dc_cm 0        0.4
 * Each boosted gate holds its level by charge alone. A transient through the
 * IP's clock generator reads it at the end of its phase in the second and
 * third periods, and its source then holds it there for the static runs.
-* The gates leak about 30 pA at ss_hot, so the feeds drop from 1 Gohm to
-* 10 Mohm after the pre-run to hold each gate within 1 mV of its level. A gate
+* The input gates leak about 3 nA at ss_hot through the booster's well
+* switch, so the feeds drop from 1 Gohm to 100 kohm after the pre-run to
+* hold each gate within 1 mV of its level. A gate
 * that its own booster pulls down overrides its feed, so one set serves both
 * phases.
 Vgate_sh   gate_sh   0 dc 0
@@ -113,10 +114,10 @@ alter vgate_in_p dc = $&gin_p_level
 alter vgate_in_n dc = $&gin_n_level
 alter vgate_rs   dc = $&grs_level
 alter vgate_sh   dc = $&gsh_level
-alter rdc_gin_p = 10e6
-alter rdc_gin_n = 10e6
-alter rdc_grs   = 10e6
-alter rdc_gsh   = 10e6
+alter rdc_gin_p = 100e3
+alter rdc_gin_n = 100e3
+alter rdc_grs   = 100e3
+alter rdc_gsh   = 100e3
 
 * record the levels
 setplot new

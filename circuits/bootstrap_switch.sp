@@ -20,8 +20,11 @@ XMKI  pg clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * near vss until XMCH conducts at about 1 V of a supply ramp, so a well on
 * top left vdd's p+ forward biased by up to 1 V. With top near vdd in the
 * off phase neither switch conducts and the well floats, so steps of top
-* and of the gate couple into it and can leave it below vdd.
-XMWV  well top vdd well sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ lvt, conducts from about 0.4 V of a ramp, at 1 um the floating well sank 0.36 V below vdd, ss_cold
+* and of the gate couple into it and can leave it below vdd. XMWV alone
+* leaked 12 nA from top into vdd in track at tt (1 uA at ff, 85 C), so XMWS
+* is stacked on it.
+XMWV  well top wmid well sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ lvt, conducts from about 0.4 V of a ramp, at 1 um the floating well sank 0.36 V below vdd, ss_cold
+XMWS  wmid top vdd well sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ stacked on XMWV, cuts its leakage from top in track
 XMWT  well vdd top well sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ lvt, its channel loads top in track, 3 um added 0.3 ohm of Ron spread, ss_hot
 
 * gate pull-down

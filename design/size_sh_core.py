@@ -79,6 +79,7 @@ BOOSTER_FIXED = {
     "XMCA":  (12, 0.5),   # nfet_g5v0d10v5 at its minimum length, fast turn-off
     "XMPD":  (8, 0.15),   # gate collapse opens XMIN before XMBOT moves bot
     "XMWV":  (3, 0.35),   # well to vdd, lvt at its minimum length, holds the floating well, ss_cold
+    "XMWS":  (3, 0.35),   # stacked on XMWV against its leakage from top in track
     "XMWT":  (1, 0.35),   # well to top, its channel loads top in track
 }
 L_SWITCH = 0.15

@@ -166,6 +166,25 @@ drawn core grew to 161.1 by 185.9 um, and its spread reads 11.25 ohm at
 ss_hot. The sfdr bench alone read 77.68 dB at ss_cold, 1.6 dB below the
 sign-off run at ee94626.
 
+That first well switch leaked in track. With the well on top at Vin + vdd
+and its gate on top, XMWV sits at Vgs = 0 with up to 1.65 V across it, and
+an lvt pfet of 3 um at 0.35 um passes 12 nA there at tt, 22 nA at ss, 85 C
+and 1 uA at ff, 85 C (operating points of the device alone). The noise
+bench's static track run then held gin_p 58 mV under its pre-run level at
+tt, and the timing bench read the boosted gates' settling at 1.34, 1.71 and
+1.03 mV at tt, ss_hot and ff_cold. A gate on the booster's own gate node
+instead of top turned XMWV on at turn-off while top was still boosted and
+left 0.78 V across top's junctions, and a longer XMWV (1 um) let the well
+sag 0.40 V under vdd at ss_cold. A second lvt pfet of the same size stacked
+on XMWV (XMWS) cuts the leakage by about eight times (1.4 nA at tt, 165 nA
+at ff, 85 C) and keeps the well within 0.31 V of vdd through the supply
+ramp at ss_cold. The noise bench's gate feeds were stiffened from 10 Mohm
+to 100 kohm for the nA that remains, and read 226.6 and 239.4 uV at tt and
+ss_hot, as before the well switch. The boosted gates' settling still reads
+1.22 mV at ss_hot against 0.83 mV before the well switch, and the rest of
+that rise is not traced yet. The core grew to 161.1 by 187.7 um and its
+on-resistance spread reads 11.43 ohm at ss_hot.
+
 2. OTA and common-mode loop
 ===========================
 
