@@ -8,7 +8,7 @@ TABLES  := build/tables/tt/inverter.csv
 
 include model/model.mk
 
-.PHONY: all setup tables sizes layout plots signoff test pending crossings fault-model records schematic clean
+.PHONY: all setup tables sizes layout plots timing-doc signoff test pending crossings fault-model records schematic clean
 
 all: signoff
 
@@ -53,6 +53,16 @@ plots: layout
 	$(PYTHON) layout/plot.py build/gds/sh_core.gds doc/sh_core_layout.png
 	$(PYTHON) doc/datasheet_plots.py --run build/signoff/urbos --label "$(LABEL)" \
 	  --sweeps build/model/records --out doc
+
+# The datasheet's timing table and diagram, from folders that together hold the
+# timing bench at the four corners (a sign-off run, or one signoff sim folder
+# per corner). LABEL names the run.
+TIMING_RUNS ?= build/signoff/urbos
+
+timing-doc:
+	@test -n "$(LABEL)" || { echo "timing-doc: LABEL must name the run" >&2; exit 1; }
+	$(PYTHON) doc/timing_table.py --label "$(LABEL)" --out doc/datasheet_timing.rst $(TIMING_RUNS)
+	$(PYTHON) doc/timing_diagram.py --label "$(LABEL)" --out doc/datasheet_timing.png $(TIMING_RUNS)
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -2,9 +2,9 @@
 .. datasheet.rst  URBOS sample-and-hold front end datasheet
 .. ---------------------------------------------------------------------------
 
-==========================================================
+===========================================================
 URBOS bootstrapped sample-and-hold front end, SKY130, 1.8 V
-==========================================================
+===========================================================
 
 1. Description
 ==============
@@ -37,7 +37,7 @@ The features are as follows:
   corner
 * 6-bit offset trim with a two-code trim procedure
 * 4.2 mW at 1.8 V and 27 C
-* core of 161.1 x 184.1 um, 16 MIM units in a common-centroid array
+* core of 161.1 x 187.7 um, 16 MIM units in a common-centroid array
 
 2. Pins
 =======
@@ -85,7 +85,53 @@ The pins are listed in the following table. Levels are at the pin.
      - 0.9 V +/- 0.4 V each
      - drive 1 pF and two comparator inputs per side
 
-3. Operating conditions
+3. Absolute maximum ratings
+===========================
+
+Every device of the IP must stay within the ratings in the following table,
+which are the SKY130 kit's device ratings that the design relies on and the
+project's limits taken from them. The stress bench (benches/stress.sp) checks
+every device of the whole circuit against them at a full-scale DC input of
+1.7 V, at the peaks of a 1.5 Vpp sine and through a supply ramp from 0 V with
+the clock running. The last column gives its worst figure over the four
+corners in the `signoff sim` runs of the stress bench on 94254d5 (sh_core
+extracted, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 10 28 26
+
+   * - Quantity
+     - Rating
+     - Origin
+     - Worst in the stress bench
+   * - abs(Vgs), abs(Vgd) and abs(Vds) of a 1.8 V device (nfet_01v8,
+       pfet_01v8 and their lvt forms), and abs(Vgb) while it is off
+     - 1.98 V
+     - project row switch_stress, from the kit's 1.8 V devices
+     - 1.967 V at ff_cold (Vds of an nfet of the clock generator)
+   * - abs(Vgs), abs(Vgd) and abs(Vgb) of a 5 V device (nfet_g5v0d10v5,
+       pfet_g5v0d10v5, in the boosters)
+     - 5.0 V
+     - kit rating, as the device name gives it
+     - 3.36 V at ff_cold
+   * - abs(Vds) of a 5 V device
+     - 10.5 V
+     - kit rating, as the device name gives it
+     - 2.99 V at ff_cold
+   * - Forward bias of any source or drain junction to its bulk or well
+     - 0.4 V
+     - project row junction_forward_bias
+     - 0.258 V at ss_cold
+
+The stress bench drives the pins only within their operating ranges (supply
+up to 1.89 V, vin from 0.15 to 1.7 V, vcm at 0.9 V, vicm at 0.5 V, clk and
+trim between vss and vdd, 20 uA into ibias), and no run goes beyond them, so
+these ranges are also the limits within which the ratings are shown to hold.
+At 1.89 V and ff_cold the worst 1.8 V device comes within 13 mV of its
+rating, so the supply must not exceed 1.89 V.
+
+4. Operating conditions
 =======================
 
 The IP is characterized under the conditions in the following table. Its
@@ -126,7 +172,7 @@ low passives).
      - 1 pF and two 1 um / 0.15 um comparator inputs
      -
 
-4. Timing
+5. Timing
 =========
 
 Track lasts while clk is high and hold while it is low. The phase edges
@@ -155,7 +201,56 @@ its sample before then.
      - 50.11 ns
      - extracted, tt
 
-5. Electrical characteristics
+The clock generator derives the phases from clk alone, and each switch
+turns on and off at its gate, after its booster where it has one. The
+architecture sets budgets for the gaps at the switch gates from the end of
+phase 1 (phi1, phi1e) to the start of phase 2 (phi2) and back, for the lead
+of phi1e over the input switches, for the hold window and for the settling
+of the boosted gates. The timing bench (benches/timing.sp) measures them on
+the whole circuit at both ends of the input range. Its last row gives the
+time from clk rising to phi2 falling, before which the next stage must have
+taken its sample.
+
+.. include:: datasheet_timing.rst
+
+6. Pin loads
+============
+
+The loads that the pins present are given in the following table, measured
+by benches/pin_loads.sp in the `signoff sim doc/pin_loads.toml pin_loads`
+runs on 94254d5 at each corner (sh_core extracted, other blocks schematic).
+The pins are driven as in the characterization: vin from 200 ohm, vcm and
+vicm from 50 ohm with 10 pF at the pin, clk from 50 ohm and trim from
+1 kohm. Each charge is the net charge drawn from the pin's source over the
+sixth period at a DC input, from settled outputs, and a charge of 1 pC a
+period is 20 uA on average. A capacitance is the charge of one edge divided
+by the swing. trim0 and trim5 stand for the six trim bits, which load their
+pins alike.
+
+.. include:: datasheet_pin_loads.rst
+
+vin feeds the input switch and its booster. In hold the short joins the two
+sampling bottom plates, and at tt bp_p ends hold at 0.47, 0.84 and 1.20 V
+for inputs of 0.15, 0.9 and 1.65 V. At the start of track vin recharges
+bp_p through the input switch and raises the booster's bottom plate from
+vss to vin. With Cs at its 1 pF, the sampling capacitor takes -0.32, 0.06
+and 0.45 pC of the charge a period at tt and the booster the rest (0.16,
+0.87 and 1.56 pC), close to 1 pF times vin. At 0.15 V the plate returns
+more charge than the booster takes, so the pin gives charge back to its
+source. The current peaks at the start of track, and through the 200 ohm
+source it pulls vin down by up to 0.43 V (ff_cold, 1.65 V input). vin
+recovers within the first few nanoseconds of track, as the timing diagram
+of section 5 shows, and a source must likewise let vin settle within track.
+
+vcm feeds its own switch and booster in the same way, and the CMFB's
+reference. vicm feeds the top-plate reset and the boosters of the short and
+the output reset, and its charge moves by under 0.01 pC with the input
+level. ibias is the drain of a diode-connected nfet to vss. outp and outn
+drive the next stage's 1 pF sampling capacitor and two comparator inputs
+(nfet_01v8, 1 um by 0.15 um) per side, modelled by circuits/stage_load.sp
+with 30 fF of estimated wiring, and no other output load was characterized.
+
+7. Electrical characteristics
 =============================
 
 Each row of the specification is judged at every corner unless its
@@ -179,7 +274,7 @@ from a start that the stress bench no longer judges (URBOS design notes,
 section 2.11; the bench alone now reads 1.9668 V there), and the stretch row for offset drift is not met. These items stand in
 signoff/pending with their reasons.
 
-6. Typical performance
+8. Typical performance
 ======================
 
 The figures below are drawn by doc/datasheet_plots.py from the outputs of
@@ -207,8 +302,97 @@ schematics, except the sweep, which is a model figure.
    SFDR and SNDR of 4096-point records against input frequency and
    amplitude, model figures.
 
-7. Real-number model
-====================
+9. Offset trim
+==============
+
+The trim word trim[5:0] is offset binary and is read statically. Code k
+steers k units of the trim DAC (0.51 uA each) into the OTA's first-stage
+output trimp and 63 - k units plus one fixed unit into trimn, so code 32
+balances the two sides and each code step moves the difference by two
+units. The held output offset at mid-scale input against the code is given
+in the following table for the circuit without mismatch, from
+benches/trim_codes.sp (`signoff sim doc/pin_loads.toml trim_codes --corner
+tt`, on 94254d5, sh_core extracted, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Code
+     - 0
+     - 16
+     - 32
+     - 48
+     - 63
+   * - Output offset at tt (mV)
+     - -26.82
+     - -13.93
+     - -1.08
+     - +11.80
+     - +23.89
+
+The offset moves by 0.805 mV a code, evenly over the word, and spans
+50.7 mV from code 0 to code 63. Over 20 mismatch samples at tt the untrimmed
+offset reaches 11.95 mV, and every sample keeps at least 16 codes to either
+end of the word after trim (rows offset_untrimmed and trim_range, sign-off
+run at ee94626, core extracted).
+
+The trim is found with the IP running at mid-scale input (vin at vcm) as
+follows:
+
+1. Set code 16 and read the held offset (outp - outn at the end of hold).
+2. Set code 48 and read it again.
+3. Take the code where the straight line through the two readings crosses
+   zero, rounded to the nearest code and kept within 0 to 63.
+4. Set that code and read the offset once more to confirm it.
+
+The trim bench (urbos/trim.py) runs this procedure, and over 20 mismatch
+samples at tt it leaves a residual offset of at most 0.526 mV against the
+1.0 mV limit (row offset_trimmed, sign-off run at ee94626). The trim is
+made at one temperature. From 27 C to -40 C or 85 C the trimmed offset
+moves by up to 2.55 mV in the same run, which misses the 1.5 mV stretch row
+offset_drift.
+
+10. Power-up sequence
+=====================
+
+The IP has no enable or reset pin, and its common-mode feedback is a
+switched-capacitor loop that settles only while the clock runs. At power-up
+the following must hold:
+
+* clk runs from the start of the supply ramp, its high level following the
+  supply
+* the 20 uA bias current flows into ibias from the start of the ramp
+* vcm and vicm rise in proportion to the supply and reach 0.9 and 0.5 V
+  with it, as the benches' references do
+* the trim word follows the supply
+
+The start-up bench ramps the supply from 0 V in 1 us with clk at full
+swing from the start, and the stress bench's supply-ramp case does so in
+400 ns with clk following the supply. The figures below come from the
+`signoff sim` runs of both benches on 94254d5 (sh_core extracted, other
+blocks schematic). 1 us after the ramp the held output is within 16 mV of
+its ideal value and the output common mode within 16 mV of vcm at every
+corner (row startup, 3.22 to 5.33 mV). Counting the holds that follow the
+end of the ramp, the output common mode stays within 16 mV of vcm from the
+7th, 6th, 6th and 9th hold at tt, ss_hot, ss_cold and ff_cold, and the held
+output within 16 mV of its ideal value from the 1st, 2nd, 5th and 1st
+(doc/startup_settling.py on the same runs). The first nine samples after the
+supply reaches its level must therefore be discarded. Through the ramp
+every device stays within the ratings of section 3 (at most 1.962 V on a
+1.8 V device at ff_cold and 0.258 V of junction forward bias at
+ss_cold).
+
+A clock that starts long after the supply has settled finds the output
+common mode wherever leakage left it, as at an operating point (0.05 V at
+ff_cold). The loop then halves the error each period and comes within
+30 mV of vcm after six periods, and in the first periods a 1.8 V device
+can see up to 1.99 V for under a nanosecond, over its 1.98 V rating (URBOS
+design notes, section 2.11). The clock must therefore run from the start of
+the supply ramp.
+
+11. Real-number model
+=====================
 
 model/urbos_sha.sv is a real-number SystemVerilog model of the whole front
 end, run in Verilator (`make model`) by model/harness.cpp, which reads an
@@ -228,7 +412,7 @@ ramps through 13 input levels at the sampling edge (time constant against
 input, static transfer, OTA transfer over the output swing, clock windows and
 slew rate). It then runs the sfdr bench's record on the model and on the
 transistors. The specification's model_agreement row holds the two SFDRs
-within 3 dB at every corner, and the model's table in section 5 gives the
+within 3 dB at every corner, and the model's table in section 7 gives the
 result: 0.04 to 2.60 dB with the core extracted. Fitted and compared on the
 whole circuit with the core's schematic, the difference reads 1.51 to
 6.32 dB. The model has no term for the square of the input slope at the
@@ -237,23 +421,68 @@ whole circuit showed, and which of them sets the schematic core's larger
 difference was not separated. The model's figures and the long records of the long-record report
 are model figures.
 
-8. Layout
-=========
+12. Layout
+==========
 
 The core (sh_core) is drawn by layout/sh_core.py with gdstk and is clean in
 Magic DRC and matches in netgen LVS (`signoff run signoff/sh_core.toml`). The
 16 units of 250 fF sit in a 4 x 4 array inside a ring of 20 dummies, placed
 so that the four units of each capacitor share the array's centroid, with the
 top plates on met4. The bootstrapped switches sit on the input side and the
-early switches on the OTA side. The core measures 161.1 x 184.1 um. Every row
-of section 5 was simulated with this core extracted (capacitance only).
+early switches on the OTA side. The core measures 161.1 x 187.7 um. Every row
+of section 7 was simulated with this core extracted (capacitance only).
 
 .. figure:: sh_core_layout.png
 
    Layout of sh_core, drawn by layout/plot.py from build/gds/sh_core.gds.
 
-9. Changes from the published design
-====================================
+13. Views and deliverables
+==========================
+
+The IP is delivered as the files in the following table. Only sh_core is
+drawn. The other blocks are netlists, and every figure in this datasheet
+simulates them as schematics, with the wire loads estimated in
+circuits/urbos_sha.sp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - File
+     - Content and use
+   * - circuits/urbos_sha.sp
+     - Top level (urbos_sha) with the pins of section 2, and urbos_front,
+       which brings out both loops for the loop and noise testbenches. The
+       netlist to instantiate.
+   * - circuits/sh_core.sp, bootstrap_switch.sp, ota.sp, cmfb.sp, bias.sp,
+       clkgen.sp, trim_dac.sp
+     - One SPICE subcircuit per block with SKY130 devices and junction
+       areas. trim_dac.sp is written by design/size_trim_dac.py.
+   * - build/gds/sh_core.gds
+     - Drawn core, top cell sh_core, labelled at its ports. It is generated
+       by `make layout` (layout/sh_core.py, gdstk) from the core's netlists
+       and is not kept in the repository.
+   * - Extracted sh_core netlist
+     - Written by the sign-off flow (Magic, capacitance only) into the run
+       folder as netlists/sh_core.spice, for example
+       build/signoff/urbos/netlists/sh_core.spice. Every electrical figure
+       of the extracted core uses it.
+   * - model/urbos_sha.sv, model/harness.cpp
+     - Real-number SystemVerilog model and its Verilator harness (`make
+       model`), for system simulation (section 11).
+   * - circuits/stage_load.sp, benches/
+     - The next-stage load and the testbenches with their post scripts, to
+       repeat the characterization with `signoff sim` or `signoff run`.
+   * - signoff/urbos.toml, signoff/sh_core.toml
+     - Sign-off configurations of the front end and of the drawn core (DRC,
+       LVS, extraction and the input switch's on-resistance).
+   * - doc/
+     - This datasheet, the design notes, the design review findings, the
+       crossings and long-record reports, and the scripts that make their
+       tables and figures.
+
+14. Changes from the published design
+=====================================
 
 URBOS ports the S/H stage of "A 10bit 50MS/s Pipeline ADC Design for a
 Million Pixels Level CMOS Image Sensor" (Chinese Journal of Semiconductors,
@@ -302,7 +531,7 @@ listed in the following table.
        0.3 V across its tail at ss_cold and 1.71 V only with its inputs at
        0.5 V.
 
-10. Verification
+15. Verification
 ================
 
 CI builds the sizes, the layout and the model, runs the unit tests, and runs

@@ -98,6 +98,8 @@ def conditions(row):
 def list_table(header, body, widths):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
     for cells in [header] + body:
+        # A bare |Vgs| in a row's description would read as a substitution.
+        cells = [str(cell).replace("|", "\\|") for cell in cells]
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
     return "\n".join(lines) + "\n"

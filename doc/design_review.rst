@@ -286,8 +286,19 @@ coverage.
      - read against the runs they cite
    * - Second review: the spectrum plot is at tt only and the sweep plot has
        no limit line; the long records' SFDR is set by the model's noise
-     - not covered yet, the datasheet issue
-     - signoff/pending review_datasheet_integration
+     - not covered yet
+     - signoff/pending review_datasheet_plots
+   * - Second review: a user cannot integrate from the datasheet alone (no
+       absolute maximum ratings, timing table or diagram, pin loads, trim
+       coding, power-up sequence or views)
+     - datasheet sections on absolute maximum ratings, timing, pin loads,
+       offset trim, power-up and views; the timing table and diagram are
+       written by doc/timing_table.py and doc/timing_diagram.py from timing
+       bench runs, the pin loads by doc/pin_loads_table.py from
+       benches/pin_loads.sp
+     - tests/test_timing_table.py, tests/test_timing_diagram.py,
+       tests/test_pin_loads_table.py, tests/test_startup_settling.py; the
+       figures read against the runs they name
    * - Second review: on a fresh machine make signoff needed make setup
      - make signoff, make test and the tables install the Python packages
      - .ci/run on a clean clone with an empty HOME
