@@ -141,3 +141,45 @@ unchanged (the pair went into triode instead), and raising vicm from 0.5 to
 and 0.75 mV), and no sign-off corner is fast and hot, so the case is kept
 as a finding: a bias that moves vbc with the input common mode would be
 the mend.
+
+5. Noise and stress with the quiet OTA and the booster well switches
+=====================================================================
+
+The noise and stress benches were run again at every crossing with the
+quiet OTA and the booster well switches (`signoff sim` through
+signoff/crossings/crossings.toml on the tree of 8f22699, every block as its
+schematic netlist). The crossings configuration now holds the project's
+junction_forward_bias row as well. The figures are listed in the following
+table.
+
+===================== ============ =================== ================= =================== ===================== ============= ==============
+Row                   Limit        ss_cold_high_supply ff_hot_low_supply ss_hot_low_passives ff_cold_high_passives tt_low_supply tt_high_supply
+===================== ============ =================== ================= =================== ===================== ============= ==============
+noise                 max 250 uV   182.8               not measured      277.1 (missed)      182.6                 230.1         227.5
+switch_stress         max 1.98 V   1.9835 (missed)     1.779             1.777               1.9674                1.783         1.9706
+junction_forward_bias max 0.4 V    0.4109 (missed)     0.3634            0.2557              0.3105                0.2666        0.2858
+===================== ============ =================== ================= =================== ===================== ============= ==============
+
+Three cases stay open, and each is listed in signoff/pending.
+
+- At ss_hot_low_passives the noise reads 277.1 uV. Low passives shrink Ch
+  to 0.876 pF, so the top-plate term rises to 168 uV, and the load
+  degeneration and Cc shrink with them, so the hold-phase term rises to
+  208 uV, most of it from the second stage's nfets XM1 and XM2 (82 uV
+  each) and the loads XL1 and XL2 (67 uV each). It is not mended yet.
+- At ff_hot_low_supply the noise bench stops on its own check: the static
+  track run holds gin_p 11 mV under its pre-run level, because the well
+  switch still leaks about 110 nA from the boosted top into vdd at ff and
+  85 C through its 100 kohm feed. The gate droops about 2 mV in a track
+  there.
+- At ss_cold_high_supply (ss, 1.89 V, -40 C) the output reset's booster
+  well sits 0.41 V under vdd in steady operation, so XMCH's p+ at vdd is
+  forward biased by 0.411 V. That booster's top falls under vdd in every
+  off phase and pulls the well down through the junctions on top, and XMWV
+  restores it only in weak inversion. With XMWV and XMWS doubled to 6 um
+  the bench read 0.450 V, because their gates on top couple the well to it
+  further. The worst 1.8 V device there is the Vds of the clock
+  generator's nfet xinn2, 1.9835 V in the supply-ramp case.
+
+The case of section 3 at ff_cold_high_passives now reads 1.9674 V and
+holds.
