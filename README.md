@@ -114,11 +114,17 @@ units read about 4.4 % high on Cs and Ch alike.
 `make crossings` runs the function, settling, loop, noise, startup and
 stress benches at six crossings of the specification's ranges that the
 sign-off corners leave out, and prints the table of doc/crossings.rst. It is
-not part of CI. In the run at daff866 every row held at every crossing
-except noise, which was open at the sign-off corners too, and the stress
-row, which read 1.9802 V at ff with 1.89 V, -40 C and high passives. That
-run was made with the OTA before its redesign for noise, and the crossings
-have not been run again since; both items stand in signoff/pending.
+not part of CI. In the run at daff866, with the OTA before its redesign for
+noise, every row held at every crossing except noise and one stress figure.
+The noise and stress benches were run again at every crossing on 8f22699,
+with the quiet OTA and the booster well switches (schematic
+core, doc/crossings.rst, section 5). Noise then holds at four crossings
+(182.6 to 230.1 uV) and misses at ss with 85 C and low passives
+(277.1 uV), and at ff with 85 C and 1.71 V the bench stops on its own check
+because the well switch leaks from the boosted gate. At ss with 1.89 V and
+-40 C the stress bench reads 1.9835 V on a clock generator nfet in the
+supply ramp and 0.411 V of forward bias in the output reset's booster. These
+items stand in signoff/pending.
 
 ## 5 Real-number model
 
