@@ -41,7 +41,7 @@ XDGP3  fb1   g1b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XDGN3  fb1   g1b   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit inverter, phase 1 released
 XDGP4  g2    phi2  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit inverter, pfet edge sets the gap
 XDGN4  g2    phi2  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit inverter, pfet edge sets the gap
-XCG2   vss   g2    vss   vss  sky130_fd_pr__nfet_01v8 w=4.65 l=2 ad=1.3485 as=1.3485 pd=9.88 ps=9.88  $ 59 fF, 0.93 ns mean gap21 estimate, size_clkgen
+XCG2   vss   g2    vss   vss  sky130_fd_pr__nfet_01v8 w=3.65 l=2 ad=1.0585 as=1.0585 pd=7.88 ps=7.88  $ 47 fF, 0.85 ns mean gap21 estimate, size_clkgen
 XDGP5  g2b   g2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit inverter sharpens the edge
 XDGN5  g2b   g2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit inverter sharpens the edge
 XDGP6  fb2   g2b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit inverter, phase 2 released

@@ -29,7 +29,7 @@ EDGE_PS = 150            # 10-90 % target, 50 ps below the 200 ps budget for wir
 # these estimates. The whole circuit measured gap12 0.64 ns at ff_cold and
 # 1.07 ns at ss_cold, gap21 0.61 ns and 1.08 ns, worse input end each.
 GAP12_PS = 1070          # corner mean, 0.4 ns at the gates at ff_cold
-GAP21_PS = 930           # corner mean, 0.4 ns at the gates at ff_cold, 1.2 ns at ss_cold
+GAP21_PS = 850           # corner mean, 0.4 ns at the gates at ff_cold, 1.2 ns at ss_cold
 LEAD_PS = 850            # corner mean, keeps ff_cold near 0.6 ns
 
 # ----------------------------------------------------------------------------

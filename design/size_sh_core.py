@@ -18,7 +18,6 @@ RON_SPREAD_MAX = 12.0        # ohm, input switch over 0.15 to 1.65 V
 RON_SHORT_MAX = 500.0        # ohm, bottom-plate short over 0.5 to 1.3 V, ss_cold
 X_EXCURSION_MAX = 5e-3       # V, X+ from vicm at the sampling instant, ss_hot
 SAMPLING_PEAK = 42.7e-6      # A, Cs dVin/dt at the 9.0625 MHz full-scale peak
-BOT_DIP_MAX = 0.15           # V, bot below vss while the gate charges, ff_cold
 VDD_MAX = 1.89               # V, ff_cold
 RON_RESET_AIM = 150.0        # ohm, output reset over 0.5 to 1.3 V, ss_cold
 STRESS_MAX = 1.98            # V, any terminal pair of a 1.8 V device
@@ -66,21 +65,26 @@ MIM_AREA_CAP = 2e-15         # F/um^2, cap_mim_m3_1
 MIM_EDGE = 0.15              # um, drawn-to-effective growth of each side
 
 # Booster devices chosen in the stress, timing and on-resistance benches
-# (stress, sh_core_ron and a probe of the whole circuit). XMCH and XMTG are
-# pfet_g5v0d10v5 at the kit's minimum length, because top stays at Vin + vdd
-# while the gate falls at turn-off.
+# (stress, timing, sh_core_ron and a block deck of one booster with its
+# switch, driven by ideal clocks). XMCH, XMTG and XMWG are pfet_g5v0d10v5 at
+# the kit's minimum length, because top stays at Vin + vdd while the gate
+# falls at turn-off.
 BOOSTER_FIXED = {
     "XMCH":  (4, 0.5),    # top back to vdd within the off phase, ss_cold
     "XMBOT": (2, 0.5),    # current-limited, bot within 3 mV of vss by turn-on, ss_cold
-    "XMTG":  (6, 0.5),    # input switch Ron spread 8.1 ohm at ss_cold, gate settled in 8 ns
-    "XMIN":  (8, 0.15),   # turn-on at 1.65 V input within 0.45 ns, ss_cold
-    "XMPU":  (1, 0.15),   # local clk inverter for the gate of XMTG
-    "XMKI":  (1, 0.15),   # local clk inverter for the gate of XMTG
+    "XMTG":  (18, 0.5),   # turn-on 0.31 ns at 8 um, 0.21 ns at 18 um, 1.65 V, ss_cold
+    "XMIN":  (8, 0.15),   # lvt, conducts on a lower gate at turn-on
+    "XMIC":  (4, 0.15),   # lvt, bot from the clock edge, narrow so top does not kick pg
+    "XMPU":  (6, 0.15),   # local clk inverter, holds pg within 1.98 V, ff_cold
+    "XMKI":  (6, 0.15),   # local clk inverter, pg low before top moves
     "XMCA":  (12, 0.5),   # nfet_g5v0d10v5 at its minimum length, fast turn-off
     "XMPD":  (8, 0.15),   # gate collapse opens XMIN before XMBOT moves bot
+    "XMPM":  (8, 0.15),   # mid at vdd in track, lifts the gate through XMCA at turn-on
     "XMWV":  (3, 0.35),   # well to vdd, lvt at its minimum length, holds the floating well, ss_cold
     "XMWS":  (3, 0.35),   # stacked on XMWV against its leakage from top in track
     "XMWT":  (1, 0.35),   # well to top, its channel loads top in track
+    "XMWG":  (1, 0.5),    # well to vdd while the gate is low
+    "XMWC":  (6, 2),      # MOS cap from the well to top
 }
 L_SWITCH = 0.15
 STEP = 2.0                   # um, width step of the switches
@@ -97,16 +101,6 @@ def up(value, step):
 def mim_side(capacitance):
     area = capacitance / MIM_AREA_CAP
     return gmid.round_to(math.sqrt(area) - MIM_EDGE, 0.005)
-
-
-def bot_hold(c_gate, ratio):
-    """Capacitor on bot that keeps its dip within BOT_DIP_MAX at turn-on,
-    rounded up to whole MIM units."""
-    charge = c_gate * ratio * VDD_MAX
-    hold = math.ceil(charge / BOT_DIP_MAX / C_UNIT) * C_UNIT
-    log(f"bot hold: {charge*1e15:.0f} fC into the gate node -> {hold*1e15:.0f} fF, "
-        f"dip {charge / hold * 1e3:.0f} mV")
-    return hold
 
 
 def main():
@@ -137,9 +131,7 @@ def main():
     log(f"boost cap: gate node {c_gate*1e15:.0f} fF ({w_gate:g} um at "
         f"{cgg*1e15:.2f} fF/um), ratio {BOOST_RATIO_MIN} -> {c_boost*1e15:.0f} fF, "
         f"w = l = {side_boost} um")
-    hold = bot_hold(c_gate, BOOST_RATIO_MIN)
-    lines += [f"bootstrap_switch.XCB w={side_boost:g} l={side_boost:g}",
-              f"bootstrap_switch.XCBH w={mim_side(hold):g} l={mim_side(hold):g}"]
+    lines.append(f"bootstrap_switch.XCB w={side_boost:g} l={side_boost:g}")
     for name, (width, length) in BOOSTER_FIXED.items():
         lines.append(f"booster.{name} w={width} l={length}")
 

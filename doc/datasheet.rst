@@ -37,7 +37,7 @@ The features are as follows:
   corner
 * 6-bit offset trim with a two-code trim procedure
 * 4.2 mW at 1.8 V and 27 C
-* core of 161.1 x 187.7 um, 16 MIM units in a common-centroid array
+* core of 197.6 x 187.7 um, 16 MIM units in a common-centroid array
 
 2. Pins
 =======
@@ -429,7 +429,7 @@ Magic DRC and matches in netgen LVS (`signoff run signoff/sh_core.toml`). The
 16 units of 250 fF sit in a 4 x 4 array inside a ring of 20 dummies, placed
 so that the four units of each capacitor share the array's centroid, with the
 top plates on met4. The bootstrapped switches sit on the input side and the
-early switches on the OTA side. The core measures 161.1 x 187.7 um. Every row
+early switches on the OTA side. The core measures 197.6 x 187.7 um. Every row
 of section 7 was simulated with this core extracted (capacitance only).
 
 .. figure:: sh_core_layout.png

@@ -28,8 +28,9 @@ from vcm, and the same run gave 0.69 mV.
 XCBH was first removed, because it takes 750 fF times Vin from the input in
 every cycle. The stress bench at ff_cold then found bot at -0.53 V while the
 boost capacitor charged the gate node, which forward-biases bot's junctions
-and puts 2.4 V across XMPU and XMKI. XCBH is back, sized for a 0.15 V dip,
-with the reason beside it.
+and puts 2.4 V across XMPU and XMKI. XCBH came back, sized for a 0.15 V dip,
+with the reason beside it. It went again once XMIC tied bot to the input
+from the clock edge (section 1.8).
 
 1.3 Short booster from vcm
 --------------------------
@@ -182,8 +183,102 @@ ramp at ss_cold. The noise bench's gate feeds were stiffened from 10 Mohm
 to 100 kohm for the nA that remains, and read 226.6 and 239.4 uV at tt and
 ss_hot, as before the well switch. The boosted gates' settling still reads
 1.22 mV at ss_hot against 0.83 mV before the well switch, and the rest of
-that rise is not traced yet. The core grew to 161.1 by 187.7 um and its
+that rise comes from XMCA (section 1.9). The core grew to 161.1 by 187.7 um and its
 on-resistance spread reads 11.43 ohm at ss_hot.
+
+1.8 Input switches turn on late at the slow corners
+---------------------------------------------------
+
+At 94254d5 the timing bench (core extracted) read a largest gap of 2.71 ns
+at ss_cold and 2.37 ns at ss_hot against the 1.2 ns of clock_gap_max. The
+phase-1 clocks reached the switches 0.9 ns after the bottom-plate short
+opened, and the input boosters needed another 0.8 to 1.8 ns to lift the gate
+0.5 V above the switch, most at 1.65 V input. A block deck of one booster
+with its switch and ideal clocks (schematic) showed why at ss_cold. XMTG
+(6 um, its |Vgs| near vdd before top moves) charged the gate at about
+0.9 V/ns, and XMIN conducted only once the gate cleared bot by its
+threshold, while the 750 fF XCBH held bot low. In that deck the turn-on at
+1.65 V fell from 1.96 ns to 0.21 ns after the clock edge with the following
+changes:
+
+- XMPM pulls mid to vdd at turn-on, so the gate is lifted through XMCA to
+  about a threshold below vdd.
+- XMTG is 18 um wide and XMIN is an lvt device.
+- An lvt XMIC, gated by clk, ties bot to the input from the clock edge.
+  Bot then stays within 21 mV of vss at turn-on, so XCBH was removed.
+
+The clock generator's gap21 element went from 59 to 47 fF (GAP21_PS 850 ps
+in place of 930 ps). The timing bench now reads a largest gap of 1.107 ns at
+ss_cold and 1.054 ns at ss_hot, and a least gap of 0.493 ns at ff_cold. The
+input switch's Ron spread in the sh_core sign-off rose from 11.25 to
+11.61 ohm at ss_hot.
+
+1.9 Boosted gate droops through track
+-------------------------------------
+
+The timing bench at 94254d5 read a gate settling of 1.34 mV at tt, 1.71 mV
+at ss_hot and 1.03 mV at ff_cold against 1 mV, more than before the well
+switch was added. The pull-down cascode XMCA, its gate at vdd, charged its
+floating middle node in weak inversion from the boost capacitor all through
+track. XMPM (pfet_01v8, 8 um) now holds mid at vdd while clkb is low, so
+XMCA sits at Vgs = 0. The bench reads 0.45 mV at tt, 0.51 mV at ss_hot,
+0.03 mV at ss_cold and 0.26 mV at ff_cold.
+
+1.10 Booster well forward biased after the faster turn-on
+---------------------------------------------------------
+
+With XMTG at 18 um and XMIC lifting bot early, top rises before the gate is
+connected, and the fall of pg couples into the well, which floats in the off
+phase. The stress bench at ss_cold read 0.424 V of forward bias on top's
+junction in XMTG of the short's booster. A MOS capacitor from the well to
+top (XMWC) fixed that side, but it dragged the well below vdd at the reset
+booster's turn-off, where the divided boost leaves top under vdd once bot
+falls, and the bench read 0.408 V at XMWV of that booster. XMWG, a 1 um
+pfet_g5v0d10v5 gated by the boosted gate, now holds the well at vdd while
+the gate is low, and XMWC is 6 um by 2 um. The bench reads 0.333 V at
+ss_cold, set in the supply ramp by the reset booster's well, and 0.230 to
+0.246 V at the other corners.
+
+1.11 Local clock inverter output above vdd
+------------------------------------------
+
+With XMIC at 8 um and the local inverter at 2 um, top rose ahead of the fall
+of pg and kicked it up through XMTG. The stress bench at ff_cold read
+2.012 V across XMKI of the input booster, over 1.98 V. XMIC is now 4 um and
+the inverter 6 um, so pg falls before top moves. The bench then read
+1.967 V at ff_cold, set by XDGN3 of the clock generator as before.
+
+1.12 Booster well spacing in the layout
+---------------------------------------
+
+The first layout with XMWG placed it after XMWV and XMWT, and Magic reported
+13 nwell.8 errors (5 V n-well within 2 um of a 1.8 V one). XMWG is now drawn
+next to XMCH, and DRC and LVS are clean.
+
+1.13 Faster booster with the stacked well switch
+------------------------------------------------
+
+Sections 1.8 to 1.12 were worked on a tree with XMWV alone. With XMWS
+stacked on it as well (section 1.7), the timing bench (core extracted, run
+by `signoff sim` on the tree of 36794c6 with both changes) reads the
+figures in the following table, and every timing row holds.
+
+=================== ====== ====== ======= =======
+Figure              tt     ss_hot ss_cold ff_cold
+=================== ====== ====== ======= =======
+least gap (ns)      0.609  0.799  0.835   0.493
+largest gap (ns)    0.814  1.058  1.111   0.645
+phi1e lead (ns)     0.972  1.263  1.346   0.774
+hold window (ns)    23.113 22.550 22.340  23.473
+gate settling (mV)  0.134  0.234  0.038   0.194
+=================== ====== ====== ======= =======
+
+The stack slows the well's rise in a supply ramp, so the stress bench's
+forward bias at ss_cold rose from 0.333 to 0.385 V against 0.4 V (0.252 V
+at ff_cold). XMWV and XMWS at 6 um each would pull the well up faster, but
+their capacitance on top raised the input switch's on-resistance spread to
+12.05 ohm at ss_hot against 12 ohm, so they stay at 3 um (11.82 ohm). The
+core is now 197.6 by 187.7 um.
 
 2. OTA and common-mode loop
 ===========================

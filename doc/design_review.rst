@@ -96,7 +96,8 @@ built yet and stands in signoff/pending.
        the gate collapses and opens XMIN before bot moves, and only 5 V
        devices see the top at Vin + vdd. The vin dip fell from 187 to
        71 mV at ff_cold. The output reset's booster takes vicm, so it draws
-       nothing from outp. XCBH stays, with its reason.
+       nothing from outp. XCBH was later replaced by XMIC, which ties bot to
+       the input from the clock edge (URBOS design notes, section 1.8).
      - project rows x_common_mode and output_common_mode, switch_stress
    * - R10
      - tt. 50 fF sense capacitors couple a fifth of an output CM move onto
@@ -188,11 +189,13 @@ built yet and stands in signoff/pending.
      - A timing bench on the whole circuit (benches/timing.sp) at 0.15 and
        1.65 V input, with the budgets as project rows; the fast hot
        crossing's error traced to the OTA's gain (URBOS crossings,
-       section 4).
+       section 4). The input boosters turn on faster (XMIC, a wider XMTG,
+       XMPM holding the pull-down's middle node) and the clock generator's
+       gap21 element is smaller.
      - timing bench rows clock_gap_min, clock_gap_max, early_phase_lead,
-       hold_window, boosted_gate_settling and phi2_fall_after_clk;
-       clock_gap_max (slow corners) and boosted_gate_settling (tt, ff_cold)
-       miss and stand in signoff/pending
+       hold_window, boosted_gate_settling and phi2_fall_after_clk, met at
+       every corner since the faster booster (URBOS design notes,
+       section 1.13)
    * - R21
      - model_fit and trim read ngspice errors on stdout only, and trim
        accepted a record that stopped after two of its three periods.

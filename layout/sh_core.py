@@ -381,7 +381,9 @@ def mim_side(devices, name):
 # switch. Devices that the list does not name follow them. The well track
 # lies beside top, which it follows in track, because its charge comes from
 # the boost capacitor and any coupling to a clock or vss widens the Ron spread.
-BOOSTER_ORDER = ["XMBOT", "XMPD", "XMKI", "XMPU", "XMIN", "XMTR", "XMCA", "XMTG", "XMCH", "XMWV", "XMWT"]
+# XMWG follows XMCH, because a 1.8 V pfet's well placed before a 5 V one
+# falls 30 nm short of the 2 um nwell.8 spacing.
+BOOSTER_ORDER = ["XMBOT", "XMPM", "XMPD", "XMKI", "XMPU", "XMIC", "XMIN", "XMCA", "XMTG", "XMCH", "XMWG", "XMWV", "XMWT", "XMWC"]
 BOOSTER_PORTS = ["in", "gate", "clk", "clkb", "vdd", "vss"]
 BOOSTER_SLOTS = ["gate", "top", "well", "in", "bot", "mid", "pg", "vss", "vdd", "clkb", "clk"]
 BOOTSTRAPPED = ["in", "gate"]

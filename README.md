@@ -102,10 +102,10 @@ doc/sh_core_layout.png is drawn from the GDS by layout/plot.py (`make plots`).
 signoff/sh_core.toml judges the drawn core alone: Magic DRC, netgen LVS,
 extraction, and the input switch's on-resistance spread over 0.15 to 1.65 V
 (at most 12 ohm) from benches/sh_core_ron.sp on the extracted core at the
-four corners. In the run on 94254d5 with the well switch's stacked pfet
-added (committed next) the core measured 161.1 um by 187.7 um (30,237 um2
-in the sign-off's count), was clean in DRC and LVS, and its spread read
-5.84, 11.43, 8.21 and 2.38 ohm at tt, ss_hot, ss_cold and ff_cold. Magic counts the met4-over-met3 coupling across each MIM unit's
+four corners. In the run on the tree of 36794c6 with the faster booster
+(committed next) the core measured 197.6 um by 187.7 um (37,086 um2 in the
+sign-off's count), was clean in DRC and LVS, and its spread read 6.65,
+11.82, 9.03 and 2.88 ohm at tt, ss_hot, ss_cold and ff_cold. Magic counts the met4-over-met3 coupling across each MIM unit's
 area in parallel with it (about 11 fF on a 250 fF unit), so the extracted
 units read about 4.4 % high on Cs and Ch alike.
 
