@@ -94,7 +94,7 @@ project's limits taken from them. The stress bench (benches/stress.sp) checks
 every device of the whole circuit against them at a full-scale DC input of
 1.7 V, at the peaks of a 1.5 Vpp sine and through a supply ramp from 0 V with
 the clock running. The last column gives its worst figure over the four
-corners in the `signoff sim` runs of the stress bench on 94254d5 (sh_core
+corners in the `signoff sim` runs of the stress bench on e498e7e (sh_core
 extracted, other blocks schematic).
 
 .. list-table::
@@ -114,15 +114,15 @@ extracted, other blocks schematic).
        pfet_g5v0d10v5, in the boosters)
      - 5.0 V
      - kit rating, as the device name gives it
-     - 3.36 V at ff_cold
+     - 3.34 V at ff_cold
    * - abs(Vds) of a 5 V device
      - 10.5 V
      - kit rating, as the device name gives it
-     - 2.99 V at ff_cold
+     - 3.07 V at ff_cold
    * - Forward bias of any source or drain junction to its bulk or well
      - 0.4 V
      - project row junction_forward_bias
-     - 0.258 V at ss_cold
+     - 0.385 V at ss_cold, in the supply ramp
 
 The stress bench drives the pins only within their operating ranges (supply
 up to 1.89 V, vin from 0.15 to 1.7 V, vcm at 0.9 V, vicm at 0.5 V, clk and
@@ -218,7 +218,7 @@ taken its sample.
 
 The loads that the pins present are given in the following table, measured
 by benches/pin_loads.sp in the `signoff sim doc/pin_loads.toml pin_loads`
-runs on 94254d5 at each corner (sh_core extracted, other blocks schematic).
+runs on e498e7e at each corner (sh_core extracted, other blocks schematic).
 The pins are driven as in the characterization: vin from 200 ohm, vcm and
 vicm from 50 ohm with 10 pF at the pin, clk from 50 ohm and trim from
 1 kohm. Each charge is the net charge drawn from the pin's source over the
@@ -233,12 +233,13 @@ vin feeds the input switch and its booster. In hold the short joins the two
 sampling bottom plates, and at tt bp_p ends hold at 0.47, 0.84 and 1.20 V
 for inputs of 0.15, 0.9 and 1.65 V. At the start of track vin recharges
 bp_p through the input switch and raises the booster's bottom plate from
-vss to vin. With Cs at its 1 pF, the sampling capacitor takes -0.32, 0.06
-and 0.45 pC of the charge a period at tt and the booster the rest (0.16,
-0.87 and 1.56 pC), close to 1 pF times vin. At 0.15 V the plate returns
+vss to vin. With Cs at its 1 pF, the sampling capacitor takes about
+-0.32, 0.06 and 0.45 pC of the charge a period at tt (figures of the run
+on 94254d5) and the booster the rest, about 0.01, 0.19 and 0.34 pC, mostly
+the junctions and gates on its bottom plate. At 0.15 V the plate returns
 more charge than the booster takes, so the pin gives charge back to its
 source. The current peaks at the start of track, and through the 200 ohm
-source it pulls vin down by up to 0.43 V (ff_cold, 1.65 V input). vin
+source it pulls vin down by up to 0.36 V (ff_cold, 1.65 V input). vin
 recovers within the first few nanoseconds of track, as the timing diagram
 of section 5 shows, and a source must likewise let vin settle within track.
 
@@ -380,8 +381,8 @@ output within 16 mV of its ideal value from the 1st, 2nd, 5th and 1st
 (doc/startup_settling.py on the same runs). The first nine samples after the
 supply reaches its level must therefore be discarded. Through the ramp
 every device stays within the ratings of section 3 (at most 1.962 V on a
-1.8 V device at ff_cold and 0.258 V of junction forward bias at
-ss_cold).
+1.8 V device at ff_cold and 0.385 V of junction forward bias at ss_cold,
+stress bench on e498e7e).
 
 A clock that starts long after the supply has settled finds the output
 common mode wherever leakage left it, as at an operating point (0.05 V at

@@ -36,7 +36,7 @@ GUARD = 0.2e-9
 SAMPLE_RATE = 1 / record.PERIOD
 INPUT_MHZ = sfdr_post.CYCLES * SAMPLE_RATE / sfdr_post.SAMPLES / 1e6
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-SWEEP_HEADER = ["frequency_hz", "amplitude_v", "sfdr_db", "sndr_db"]
+SWEEP_HEADER = ["frequency_hz", "amplitude_v", "sfdr_noise_off_db", "sndr_db"]
 
 
 class PlotError(RuntimeError):
@@ -148,7 +148,8 @@ def save(figures, out, label):
 # Spectrum
 # ----------------------------------------------------------------------------
 def spectrum_plot(run):
-    folder = run.bench("sfdr", "tt")
+    corner = min(run.values("sfdr"), key=lambda entry: entry[1])[0]
+    folder = run.bench("sfdr", corner)
     vdd = deck_setting(folder / "run.sp", "vdd")
     traces = rawfile.read(folder / "sfdr.raw", list(record.TRACES.values()))
     held = record.samples(traces, vdd, start=sfdr_post.PREROLL).held
@@ -156,7 +157,7 @@ def spectrum_plot(run):
         raise PlotError(f"{folder / 'sfdr.raw'}: {held.size} held samples, {sfdr_post.SAMPLES} expected")
     held = held[-sfdr_post.SAMPLES:]
     sfdr = measure.sfdr_db(held, sfdr_post.CYCLES)
-    agree(sfdr, run.value("sfdr", "tt"), 2e-3, "SFDR at tt")
+    agree(sfdr, run.value("sfdr", corner), 2e-3, f"SFDR at {corner}")
 
     power = np.abs(np.fft.rfft(held - held.mean())) ** 2
     level = 10 * np.log10(power[1:] / power[sfdr_post.CYCLES])
@@ -175,7 +176,7 @@ def spectrum_plot(run):
     axes.set_ylim(floor, 10)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBc)")
-    axes.set_title(f"Held output spectrum at tt, {sfdr_post.SAMPLES} samples, "
+    axes.set_title(f"Held output spectrum at {corner}, the worst corner, {sfdr_post.SAMPLES} samples, "
                    f"{INPUT_MHZ:g} MHz full-scale input", fontsize=10)
     axes.grid(alpha=0.3)
     return finish(fig, "datasheet_spectrum.png", run.label, run.source("sfdr"))
@@ -373,7 +374,7 @@ def held_constant(found, column, scale, unit):
     return f" at {values[0] * scale:g} {unit}" if values.size == 1 else ""
 
 
-def sweep_plot(run_label, folder):
+def sweep_plot(run_label, folder, limit):
     folder = Path(folder)
     if not folder.is_dir():
         raise PlotError(f"sweep folder {folder} is missing")
@@ -391,9 +392,12 @@ def sweep_plot(run_label, folder):
         for corner in (name for name in corners if name in found):
             points = found[corner][np.argsort(found[corner][:, column])]
             axes.plot(points[:, column] * scale, points[:, 2], "o-", color=colours[corner], markersize=3,
-                      label=f"SFDR {corner}")
+                      label=f"SFDR {corner}, noise off")
             axes.plot(points[:, column] * scale, points[:, 3], "s--", color=colours[corner], markersize=3,
                       label=f"SNDR {corner}")
+        axes.axhline(limit, color="tab:red", linestyle="--", linewidth=0.8)
+        axes.text(axes.get_xlim()[0], limit, f" SFDR limit {limit:g} dB", color="tab:red",
+                  fontsize=8, va="bottom")
         axes.set_xlabel(unit)
         axes.set_title(title, fontsize=10)
         axes.grid(alpha=0.3)
@@ -420,7 +424,7 @@ def main():
         run = Run(options.run, options.label)
         figures = [spectrum_plot(run), settling_plot(run), offset_plot(run), corners_plot(run)]
         if options.sweeps:
-            figures.append(sweep_plot(options.label, options.sweeps))
+            figures.append(sweep_plot(options.label, options.sweeps, run.limit("sfdr", "min")))
 
         # Nothing is written unless every figure could be drawn.
         out.mkdir(parents=True, exist_ok=True)

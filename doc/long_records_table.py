@@ -24,8 +24,8 @@ NOISE_SET_DB = 1.0
 HEADERS = {
     "summary": ["figure", "value"],
     "spectrum": ["bin", "frequency_hz", "dbfs_noise_off", "dbfs_noise_on"],
-    "frequency": ["frequency_hz", "amplitude_v", "sfdr_db", "sndr_db"],
-    "amplitude": ["frequency_hz", "amplitude_v", "sfdr_db", "sndr_db"],
+    "frequency": ["frequency_hz", "amplitude_v", "sfdr_noise_off_db", "sndr_db"],
+    "amplitude": ["frequency_hz", "amplitude_v", "sfdr_noise_off_db", "sndr_db"],
 }
 SUMMARY = ("bin", "frequency_hz", "amplitude_v", "step_s", "seed", "noise_rms_v", "sfdr_noise_off_db",
            "thd_noise_off_db", "sndr_noise_off_db", "sfdr_db", "sndr_db", "enob_bits")
@@ -173,7 +173,7 @@ def spectra(corners, data):
 def frequency_sweep(corners, data):
     lines = title("2. SFDR and SNDR against input frequency", "=")
     lines += paragraph(f"The input frequency was swept on odd bins up to Nyquist at full scale ({FULL_SCALE} V "
-                       "amplitude) with the noise on. The following table gives SFDR and SNDR in dB.")
+                       "amplitude). The following table gives SFDR with the noise off and SNDR with it on, in dB.")
     lines += sweep_table(corners, data, "frequency", "Frequency (MHz)", lambda row: f"{row[0] * 1e-6:.3f}",
                          judged=lambda row: True)
     missed = [f"{corner} ({join(f'{row[0] * 1e-6:.2f}' for row in data[corner]['frequency'] if row[2] < SFDR_MIN_DB)} MHz)"
@@ -191,8 +191,8 @@ def amplitude_sweep(corners, data):
     first = data[corners[0]]["summary"]
     lines = title("3. SFDR and SNDR against amplitude", "=")
     lines += paragraph(f"The amplitude was stepped down from {FULL_SCALE} V in 6 dB steps on bin "
-                       f"{int(first['bin'])} ({first['frequency_hz'] * 1e-6:.4f} MHz) with the noise on. The "
-                       "following table gives SFDR in dBc and SNDR in dB.")
+                       f"{int(first['bin'])} ({first['frequency_hz'] * 1e-6:.4f} MHz). The following table gives "
+                       "SFDR in dBc with the noise off and SNDR in dB with it on.")
     lines += sweep_table(corners, data, "amplitude", "Amplitude (V)",
                          lambda row: f"{row[1]:.4g} ({20 * math.log10(row[1] / FULL_SCALE):.1f} dBFS)",
                          judged=lambda row: row[1] >= FULL_SCALE)
