@@ -36,7 +36,7 @@ FLOOR_DBFS = -300.0
 # period more than the samples is run.
 PERIODS = POINTS + PREROLL + 1
 
-FREQUENCY_HEADER = "frequency_hz,amplitude_v,sfdr_db,sndr_db"
+FREQUENCY_HEADER = "frequency_hz,amplitude_v,sfdr_noise_off_db,sndr_db"
 SPECTRUM_HEADER = "bin,frequency_hz,dbfs_noise_off,dbfs_noise_on"
 SUMMARY_HEADER = "figure,value"
 
@@ -200,13 +200,17 @@ def corner_records(corner, files, out, step, folder):
     main_bin = check_coherent(odd_bin(MAIN_FREQUENCY))
     width = bin_width()
 
-    def noisy(cycles, amplitude):
+    # The noise source would set the SFDR at its largest bin, so the sweeps
+    # take SFDR from the quiet record and SNDR from the noisy one.
+    def point(cycles, amplitude):
+        quiet = held_record(files["noise_off"], cycles, amplitude, step, folder)
         samples = held_record(files["noise_on"], cycles, amplitude, step, folder)
-        return float(sfdr_db(samples, cycles)), float(sndr_db(samples, cycles)), samples
+        return float(sfdr_db(quiet, cycles)), float(sndr_db(samples, cycles)), samples
 
     # main spectrum
     quiet = held_record(files["noise_off"], main_bin, FULL_SCALE, step, folder)
-    main = noisy(main_bin, FULL_SCALE)
+    noisy = held_record(files["noise_on"], main_bin, FULL_SCALE, step, folder)
+    main = (float(sfdr_db(quiet, main_bin)), float(sndr_db(noisy, main_bin)), noisy)
     summary = {
         "bin": main_bin,
         "frequency_hz": main_bin * width,
@@ -217,7 +221,7 @@ def corner_records(corner, files, out, step, folder):
         "sfdr_noise_off_db": sfdr_db(quiet, main_bin),
         "thd_noise_off_db": thd_db(quiet, main_bin),
         "sndr_noise_off_db": sndr_db(quiet, main_bin),
-        "sfdr_db": main[0],
+        "sfdr_db": float(sfdr_db(noisy, main_bin)),
         "sndr_db": main[1],
         "enob_bits": enob(main[1]),
     }
@@ -229,14 +233,14 @@ def corner_records(corner, files, out, step, folder):
     # input frequency
     frequency_rows = []
     for cycles in sweep_bins(main_bin):
-        sfdr, sndr, _ = main if cycles == main_bin else noisy(cycles, FULL_SCALE)
+        sfdr, sndr, _ = main if cycles == main_bin else point(cycles, FULL_SCALE)
         frequency_rows.append((cycles * width, FULL_SCALE, sfdr, sndr))
     write_csv(out / f"{corner}_frequency.csv", FREQUENCY_HEADER, frequency_rows)
 
     # amplitude
     amplitude_rows = []
     for amplitude in amplitudes():
-        sfdr, sndr, _ = main if amplitude == FULL_SCALE else noisy(main_bin, amplitude)
+        sfdr, sndr, _ = main if amplitude == FULL_SCALE else point(main_bin, amplitude)
         amplitude_rows.append((main_bin * width, amplitude, sfdr, sndr))
     write_csv(out / f"{corner}_amplitude.csv", FREQUENCY_HEADER, amplitude_rows)
     return summary, frequency_rows, amplitude_rows
