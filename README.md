@@ -179,9 +179,10 @@ The second runs the tests.
 
 Both first run `make setup`, which installs the Python packages of
 requirements.txt. `.ci/run` calls both commands and prints the open items. `make pending` prints them on
-their own. A clean clone of b6ae976 passed `.ci/run` in 19 minutes on
+their own. A clean clone of e4d24cc passed `.ci/run` in 37 minutes on
 eight cores, with an empty HOME, ending in SIGNOFF PASS for sh_core and
-SIGNOFF OPEN for urbos.
+SIGNOFF OPEN for urbos; most of that time went to the model bench's serial
+chain at the end of the run.
 
 The project needs these tools:
 
