@@ -770,3 +770,38 @@ The model bench first built the bench clock from the time modulo 50 ns, and
 rounding made one period a step short, so the harness refused the record
 (a clk rising edge 49.99 ns after the one before). The clock is now built
 from whole step counts.
+
+5.9 Model parameters from block runs
+------------------------------------
+
+The model bench now takes each parameter from a block run at its corner:
+the input switch's lag from the on-resistance bench, the static transfer,
+the sampling-edge lag and slope-square terms, the input in hold and the clock
+windows from the core and clock generator on an ideal hold integrator, and
+the OTA's transfer, feedback factor, loop, slew and slow tail from the OTA,
+CMFB, bias and trim DAC on the core's capacitors with ideal switches. The
+whole circuit is run only for the comparison record, and a corner takes 290
+to 316 s. The model bench (extracted core, `signoff sim` on the tree of 94254d5
+with the new bench) read 4.82, 7.64, 1.80 and 1.36 dB at tt, ss_hot, ss_cold and ff_cold
+against 3 dB (model 88.37, 80.49, 79.48 and 98.50 dB, transistors 93.19,
+88.12, 77.68 and 99.86 dB). The switch's own lag spreads 6.0 ps at tt, but the
+input pin's 200 ohm source lag falls 2.9 ps over the same range, so the core
+run's lag spreads 3.8 ps, and the OTA's part brings the model's tau(v) to
+1.3 ps, near the 1.2 ps that the old whole-circuit fit read. The misses at tt and ss_hot follow
+the slope-square term of the core run (-48 and -128 uV at 40 V/us), which the
+whole circuit cancels in hold. With the core's schematic the bench read 4.58, 5.12, 0.75 and 1.60 dB.
+Diagnostic runs at tt with the plates saved
+showed the same second-order charge at the sampling edge with and without
+the OTA, while the held value of the whole circuit carried 60 uV less x^2
+and 67 uV less x cos, half of it as OTA input at the end of hold together with
+a top-plate common mode that falls by 54 mV x^2. Neither block reproduces
+that common mode, because each replaces the other by an ideal part, so the
+row stays listed with this mechanism. A memory term from the OTA run was
+tried and withdrawn, because at ss_cold every hold at -0.8 V read 150 uV off
+the long hold whatever preceded it, and the fitted term moved ss_cold by
+2.3 dB.
+
+The model's noise parameter now holds the top plates' kT/C alone (138 uV at
+tt), because the OTA's noise came from the whole-circuit noise bench. Until
+a .noise run of the OTA fixture supplies it, the long records with noise
+on under-count the noise, and their SNDR reads high.

@@ -170,9 +170,15 @@ built yet and stands in signoff/pending.
        the fitted lag spread is 1.21 ohm where the core's Ron bench reads
        5.55 ohm.
      - serious
-     - pending: each parameter from the block run that sets it.
-     - not covered yet, the next issue; signoff/pending
-       review_r18_model_from_blocks
+     - Each parameter from the block run that sets it: the switch's lag
+       from the on-resistance bench, the sampling-edge and clock terms from
+       the core and clock generator on an ideal hold amplifier, the OTA's
+       transfer, loop, slew and slow tail from the OTA on ideal switches;
+       the whole circuit only for the comparison (URBOS design notes,
+       section 5.9).
+     - row model_agreement at every corner; it misses at tt and ss_hot and
+       stands in signoff/pending with the hold-phase mechanism the blocks
+       lack
    * - R19
      - Every corner, supply ramp: XMCH's p+ at vdd sits 0.78 to 1.0 V above
        its n-well in all four boosters.

@@ -25,6 +25,9 @@ module urbos_sha_model (
     // sampling transfer and noise
     input  real         k2,
     input  real         k3,
+    input  real         slope_square0,
+    input  real         slope_square1,
+    input  real         slope_square2,
     input  real         noise_rms,
     input  logic [63:0] seed,
 
@@ -41,6 +44,22 @@ module urbos_sha_model (
     input  real         phase_margin_deg,
     input  real         slew_rate,
 
+    // slow settling left at the read, against the hold target
+    input  real         slow_tail1,
+    input  real         slow_tail2,
+    input  real         slow_tail3,
+
+    // input during hold, output rate and step against v - VMID
+    input  real         hold_rate0,
+    input  real         hold_rate1,
+    input  real         hold_rate2,
+    input  real         hold_rate3,
+    input  real         hold_rate4,
+    input  real         hold_feed1,
+    input  real         hold_feed2,
+    input  real         hold_feed3,
+    input  real         hold_feed4,
+
     output logic        sampled,
     output logic        valid,
     output logic        fault,
@@ -52,13 +71,15 @@ module urbos_sha_model (
   localparam int  SUBSTEPS   = 8;
   localparam int  ITERATIONS = 6;
 
-  // bottom plates vp and vn, hold target vf, loop states vint and vout
+  // bottom plates vp and vn, hold target vf, loop states vint and vout,
+  // input in hold as drift and feed, last differential input
   logic [31:0] count, count_next, since, since_next;
   logic        clk_last;
   logic [63:0] rng, rng_next;
   real         vp, vn, vp_next, vn_next;
   real         vf, vf_next;
   real         vint, vout, vint_next, vout_next;
+  real         drift, drift_next, feed_at, feed_at_next, vdiff;
   logic        sampling, tracking, holding, reading, bad_tau;
 
   // --------------------------------------------------------------------------
@@ -76,6 +97,27 @@ module urbos_sha_model (
 
   function automatic real transfer(input real q);
     return q + k2 * q * q + k3 * q * q * q;
+  endfunction
+
+  // sampling-edge charge in the square of the input slope
+  function automatic real edge_square(input real q, input real slope);
+    return (slope_square0 + q * (slope_square1 + q * slope_square2)) * slope * slope;
+  endfunction
+
+  function automatic real hold_rate(input real v);
+    real u;
+    u = v - VMID;
+    return hold_rate0 + u * (hold_rate1 + u * (hold_rate2 + u * (hold_rate3 + u * hold_rate4)));
+  endfunction
+
+  function automatic real slow_tail(input real v);
+    return v * (slow_tail1 + v * (slow_tail2 + v * slow_tail3));
+  endfunction
+
+  function automatic real hold_feed(input real v);
+    real u;
+    u = v - VMID;
+    return u * (hold_feed1 + u * (hold_feed2 + u * (hold_feed3 + u * hold_feed4)));
   endfunction
 
   function automatic real ota_input(input real v);
@@ -223,9 +265,20 @@ module urbos_sha_model (
     rng_next = rng;
     vf_next  = vf;
     if (sampling) begin
-      vf_next  = hold_target(transfer(vp_next - vn_next) + noise_rms * gaussian(rng));
+      vf_next  = hold_target(transfer(vp_next - vn_next)
+                             + edge_square(vp_next - vn_next, (vin - vcm - vdiff) / dt)
+                             + noise_rms * gaussian(rng));
       rng_next = xorshift(xorshift(rng));
     end
+
+    // input during hold, from the sampling edge to the read
+    drift_next   = drift;
+    feed_at_next = feed_at;
+    if (sampling) begin
+      drift_next   = 0.0;
+      feed_at_next = hold_feed(vin);
+    end else if (since_next <= n_read - n_sample)
+      drift_next = drift + hold_rate(vin) * dt;
 
     // hold, from a reset output and shorted bottom plates
     vint_next = vint;
@@ -251,6 +304,9 @@ module urbos_sha_model (
       vf       <= 0.0;
       vint     <= 0.0;
       vout     <= 0.0;
+      drift    <= 0.0;
+      feed_at  <= 0.0;
+      vdiff    <= vin - vcm;
       sampled  <= 1'b0;
       valid    <= 1'b0;
       fault    <= 1'b0;
@@ -265,10 +321,13 @@ module urbos_sha_model (
       vf       <= vf_next;
       vint     <= vint_next;
       vout     <= vout_next;
+      drift    <= drift_next;
+      feed_at  <= feed_at_next;
+      vdiff    <= vin - vcm;
       sampled  <= sampling;
       valid    <= reading;
       fault    <= bad_tau;
-      held     <= vout_next;
+      held     <= vout_next + slow_tail(vf_next) + drift_next + hold_feed(vin) - feed_at_next;
     end
   end
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from urbos import long_records, measure, sha_model
+from urbos import long_records, measure, model_fit, sha_model
 
 SAMPLE_RATE = 20e6
 CYCLES = 29
@@ -23,6 +23,10 @@ IDEAL = {
     "track_start": 1e-9, "sample_at": 24e-9, "hold_start": 26e-9, "read_at": 49e-9,
     "period": 50e-9,
     "k2": 0.0, "k3": 0.0,
+    "slope_square0": 0.0, "slope_square1": 0.0, "slope_square2": 0.0,
+    "hold_rate0": 0.0, "hold_rate1": 0.0, "hold_rate2": 0.0, "hold_rate3": 0.0, "hold_rate4": 0.0,
+    "hold_feed1": 0.0, "hold_feed2": 0.0, "hold_feed3": 0.0, "hold_feed4": 0.0,
+    "slow_tail1": 0.0, "slow_tail2": 0.0, "slow_tail3": 0.0,
     "gain_ratio": 1.0, "inv_beta": 2.38, "offset": 0.0,
     "h1": 0.0, "h2": 0.0, "h3": 0.0, "h4": 0.0, "h5": 0.0,
     "loop_crossover_hz": 10e9, "phase_margin_deg": 65.0, "slew_rate": 1e15,
@@ -82,6 +86,45 @@ def test_ota_cubic_gives_third_harmonic(model, tmp_path):
     expected = 20 * math.log10(params["inv_beta"] * h3 * AMPLITUDE ** 2 / 4)
     assert harmonic_dbc(held, 3) == pytest.approx(expected, abs=0.5)
     assert measure.sfdr_db(held, CYCLES) == pytest.approx(-expected, abs=0.5)
+
+
+def test_slope_square_gives_second_harmonic(model, tmp_path):
+    square = -1e-19
+    held = sine_samples({**IDEAL, "slope_square0": square}, tmp_path)
+
+    # (A omega cos)^2 holds A^2 omega^2 cos(2 omega t) / 2
+    expected = 20 * math.log10(abs(square) * AMPLITUDE * (2 * math.pi * FREQUENCY) ** 2 / 2)
+    assert harmonic_dbc(held, 2) == pytest.approx(expected, abs=0.5)
+
+
+def test_hold_rate_adds_over_the_hold(model, tmp_path):
+    rate, level = 2e3, 0.5
+    params = {**IDEAL, "hold_rate1": rate}
+    _, flat = dc_samples(IDEAL, tmp_path / "flat", sha_model.VCM + level, 2, 10e-12)
+    _, drifting = dc_samples(params, tmp_path / "drifting", sha_model.VCM + level, 2, 10e-12)
+
+    # the rate runs from the sampling edge to the read
+    window = params["read_at"] - params["sample_at"]
+    assert drifting - flat == pytest.approx(rate * level * window, rel=1e-3)
+
+
+def test_hold_feed_follows_the_input_change(model, tmp_path):
+    feed, level = 1e-4, 0.5
+    time, _, vcm, clk = sha_model.sine_record(FREQUENCY, 0.0, 0.0, 2, dt=10e-12)
+
+    # 0.9 V at the sampling edge, the level from 5 ns into hold to the read
+    phase = np.mod(time, IDEAL["period"])
+    vin = np.where((phase > IDEAL["hold_start"] + 5e-9) | (phase < IDEAL["track_start"]), 0.9 + level, 0.9)
+    _, flat = sha_model.run(IDEAL, time, vin, vcm, clk, tmp_path / "flat")
+    _, fed = sha_model.run({**IDEAL, "hold_feed1": feed}, time, vin, vcm, clk, tmp_path / "fed")
+    assert fed - flat == pytest.approx(np.full(fed.size, feed * level), rel=1e-6)
+
+
+def test_slow_tail_adds_at_the_read(model, tmp_path):
+    tail, level = 1e-4, 0.5
+    _, flat = dc_samples(IDEAL, tmp_path / "flat", sha_model.VCM + level, 2, 10e-12)
+    _, slow = dc_samples({**IDEAL, "slow_tail3": tail}, tmp_path / "slow", sha_model.VCM + level, 2, 10e-12)
+    assert slow - flat == pytest.approx(tail * flat ** 3, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -296,3 +339,44 @@ def test_garbled_params_fail(tmp_path):
     (tmp_path / "params.txt").write_text("period 5e-08\nnoise_rms 1e-4 2\nseed 1\n")
     with pytest.raises(long_records.RecordError, match="name value"):
         long_records.read_params(tmp_path / "params.txt")
+
+
+# ----------------------------------------------------------------------------
+# Block fits of the model bench
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("crossover, margin", [(50e6, 70.0), (30e6, 60.0)])
+def test_loop_fit_recovers_a_two_pole_step(crossover, margin):
+    time = np.arange(0.0, 120e-9, 20e-12)
+    start = 10e-9
+    error = model_fit.step_error(np.array([crossover]), margin, np.clip(time - start, 0.0, None))[0]
+    output = 0.2 * (1 - error)
+    found, found_margin, misfit = model_fit.loop_fit(time, output, start, time[-1], 0.2)
+    assert found == pytest.approx(crossover, rel=0.02)
+    assert found_margin == pytest.approx(margin, abs=1.0)
+    assert misfit < 1e-3
+
+
+def test_loop_fit_without_settling_fails():
+    time = np.arange(0.0, 50e-9, 20e-12)
+    with pytest.raises(model_fit.FitError, match="never falls below"):
+        model_fit.loop_fit(time, np.zeros_like(time), 5e-9, 45e-9, 0.2)
+
+
+def ron_case():
+    table = np.loadtxt(ROOT / "tests" / "cases" / "ron_tt.txt")
+    return {name: table[:, index] for index, name in enumerate(["time"] + model_fit.RON_TRACES)}
+
+
+def test_switch_lag_of_the_recorded_ron_run():
+    found = model_fit.ron_lag(ron_case(), "ron_tt.txt")
+    assert found["ohms"][0] == pytest.approx(28.24, abs=0.01)
+    assert found["ohms"][-1] == pytest.approx(34.01, abs=0.01)
+    assert np.ptp(found["lag"]) == pytest.approx(6.00e-12, abs=0.01e-12)
+    assert found["cs"] == pytest.approx(1.0425e-12, rel=1e-3)
+
+
+def test_switch_lag_with_too_little_ramp_current_fails():
+    traces = ron_case()
+    traces["i(vmeas)"] = 0.5 * traces["i(vmeas)"]
+    with pytest.raises(model_fit.FitError, match="not twice Cs times the slope"):
+        model_fit.ron_lag(traces, "ron_tt.txt")

@@ -180,12 +180,29 @@ def test_trim_record_with_a_missing_hold_fails(run_folder):
         trim.offset("code32.raw")
 
 
-def test_model_sampling_record_cut_short_fails(run_folder):
+def test_model_core_record_cut_short_fails(run_folder):
     traces = bench_record(4 * PERIOD)
-    traces["v(xdut.xp)"] = traces["v(xdut.xn)"] = np.full_like(traces["time"], 0.5)
-    write_raw(run_folder / "sampling.raw", traces)
-    with pytest.raises(model_fit.FitError, match="sampling.raw: the record ends at 200.000 ns"):
-        model_fit.sampling_fit(run_folder, VDD, 2.4)
+    core = {"time": traces["time"]}
+    core.update({name: np.full_like(traces["time"], 0.5) for name in model_fit.CORE_TRACES})
+    write_raw(run_folder / "core.raw", core)
+    with pytest.raises(model_fit.FitError, match="core.raw: the record ends at 200.000 ns"):
+        model_fit.core_fit(run_folder, VDD)
+
+
+def test_model_ota_record_cut_short_fails(run_folder):
+    traces = bench_record(4 * PERIOD)
+    ota = {name: np.full_like(traces["time"], 0.9) for name in model_fit.OTA_TRACES}
+    ota["time"] = traces["time"]
+    write_raw(run_folder / "ota.raw", ota)
+    with pytest.raises(model_fit.FitError, match="ota.raw: the record ends at 200.000 ns"):
+        model_fit.ota_fit(run_folder, VDD)
+
+
+def test_model_core_stimulus_plans_every_period():
+    source = model_fit.core_source()
+    points = [float(word.rstrip("n")) for word in source.split("(")[1].rstrip(")").split()[0::2]]
+    assert np.all(np.diff(points) > 0)
+    assert points[-1] * 1e-9 < model_fit.core_stop()
 
 
 def test_model_sfdr_record_cut_short_fails(run_folder):

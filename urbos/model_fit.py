@@ -1,17 +1,20 @@
 # ----------------------------------------------------------------------------
 # urbos/model_fit.py  model parameters from block runs, SFDR against transistors
 # ----------------------------------------------------------------------------
-"""Model bench: fits the real-number model at one corner and compares SFDR.
+"""Model bench: takes the real-number model's parameters from block runs at
+one corner and compares its SFDR with the whole circuit's.
 
 Run by signoff as a command bench once per corner. Every transistor run it
-needs is made here, around $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+needs is made here, around $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The whole
+circuit is run only for the comparison record.
 """
 
 import math
 import os
 import re
-import subprocess
 import sys
+import time as clock_time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,21 +24,58 @@ from urbos import measure, rawfile, record, sha_model, spice
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import sfdr_post  # noqa: E402
+import sh_core_ron_post  # noqa: E402
 
+polyval = np.polynomial.polynomial.polyval
+polyfit = np.polynomial.polynomial.polyfit
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
 LEVELS = np.round(np.arange(0.15, 1.6501, 0.125), 4)
+MIDDLE = 6                       # LEVELS[6] is 0.9 V
 PREROLL = 3
 RAMP_SLOPE = 0.04e9
 RAMP_CENTRE = 25.6e-9
 RAMP_HALF = 5e-9
+HOLD_STEPS = {"hold": 27.0e-9, "late": 37.0e-9}
+CORE_KINDS = ("level", "rising", "falling", "hold", "late")
+
+OTA_LEVELS = np.round(np.linspace(-0.8, 0.8, 9), 4)
+OTA_KINDS = ("level", "rising", "falling", "settled")
+SMALL_STEP = 5                   # OTA_LEVELS[5] is 0.2 V
+LONG_HOLD = 100e-9
+SLEW_GUARD = 1e-9
+
 SFDR_FREQUENCY = 9.0625e6
 SFDR_AMPLITUDE = 0.75
 MODEL_STEP = 10e-12
 SETTLING_STEPS = 4
-BETA_RANGE = (0.3, 0.55)
-MARGIN_CAP = 89.0
 TRAN_STEP = 20e-12
-LOOP_POINTS = 40 * 8 + 1     # ac dec 40 100 10g in benches/loop.sp
-NOISE_FILES = [f"noise_{phase}{part}.txt" for phase in ("hold", "track") for part in ("_op", "_ac", "")]
+RON_STOP = 600e-9
+WORKERS = 2
+BOLTZMANN = 1.380649e-23
+
+# Fit orders
+TAU_ORDER = 4
+STATIC_ORDER = 3
+SQUARE_ORDER = 2
+HOLD_ORDER = 4
+HOLD_FIT_ORDER = 2
+OTA_ORDER = 5
+OTA_LAG_ORDER = 2
+TAIL_ORDER = 3
+
+# Loop fit grid
+MARGINS = np.arange(30.0, 89.01, 0.5)
+CROSSOVERS = np.geomspace(5e6, 500e6, 400)
+TAIL_FROM, TAIL_TO = 0.5, 0.002
+
+CORE_TRACES = ["v(clk_source)", "v(phi2)", "v(phi1e)", "v(outp)", "v(outn)",
+               "v(vin_source)", "v(vin)", "v(vcm)", "v(xp)", "v(xn)"]
+OTA_TRACES = ["v(clk_source)", "v(phi2)", "v(phi1e)", "v(outp)", "v(outn)", "v(xp)", "v(xn)", "v(level)"]
+RON_TRACES = ["v(vin)", "v(xdut.bp_p)", "i(vmeas)"]
+BENCH_CLOCK = "Vclk_source clk_source 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)"
 
 
 class FitError(RuntimeError):
@@ -70,105 +110,218 @@ def bench_deck(bench, header, netlist):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def post(bench, where):
-    """Run a bench's post script on a run folder and return its figures."""
-    env = dict(os.environ, SIGNOFF_DIR=str(where))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}_post.py")],
-                            cwd=ROOT, env=env, capture_output=True, text=True)
-    (where / "post.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise FitError(f"{bench}_post.py failed; see {where / 'post.log'}")
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, re.MULTILINE))
-    return {name: float(value) for name, value in figures.items()}, result.stdout
-
-
-# ----------------------------------------------------------------------------
-# Sampling run: ramps through each level at the sampling edge
-# ----------------------------------------------------------------------------
-def ramp_levels():
-    """(level, direction) of each period after the pre-roll."""
-    return [(level, direction) for level in LEVELS for direction in (1, -1)]
-
-
-def sampling_stop():
-    return record.PERIOD * (PREROLL + len(ramp_levels())) + 10e-9
-
-
-def sampling_deck(header, netlist):
-    """Whole circuit, each period ramping through one level at the sampling
-    edge, rising and then falling, so that the lag of the sampling network
-    separates from the static transfer."""
-    points = ["0 0.9"]
-    value = 0.9
-    for index, (level, direction) in enumerate(ramp_levels()):
-        start = record.PERIOD * (PREROLL + index)
-        first = level - direction * RAMP_SLOPE * RAMP_HALF
-        last = level + direction * RAMP_SLOPE * RAMP_HALF
-        for offset, target in ((1.8e-9, value), (2.0e-9, first),
-                               (RAMP_CENTRE - RAMP_HALF, first), (RAMP_CENTRE + RAMP_HALF, last)):
-            points.append(f"{(start + offset) * 1e9:.3f}n {target:.5f}")
-        value = last
-    stop = sampling_stop()
-    saved = list(record.TRACES.values()) + ["v(xdut.xp)", "v(xdut.xn)"]
+def fixture_deck(name, title, header, netlist, fixture, sources, saved, stop):
+    """A deck around one of the model's block fixtures in benches/."""
     return "\n".join([
-        "URBOS model: sampled ramps through each input level",
+        f"URBOS model: {title}",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/circuits/urbos_sha.sp",
-        ".param code = 32",
-        f".include {ROOT}/benches/harness.sp",
-        "Vsupply     vsupply    0 {vdd}",
-        "Vin_source  vin_source 0 pwl(" + " ".join(points) + ")",
-        "Vclk_source clk_source 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)",
-        "Xdut vin vcm vicm clk ibias trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd vss urbos_sha",
-        ".ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmc)={vdd - 1.15}",
+        f".include {ROOT}/circuits/stage_load.sp",
+        f".include {ROOT}/benches/{fixture}",
+        *sources,
         ".control",
         "save " + " ".join(saved),
-        f"tran 20p {stop * 1e9:.0f}n 0 50p",
+        f"tran {TRAN_STEP * 1e12:g}p {stop * 1e9:.0f}n 0 50p",
         "set filetype=binary",
-        "write sampling.raw " + " ".join(saved),
+        f"write {name}.raw " + " ".join(saved),
         "quit",
         ".endc",
         ".end", ""])
 
 
-def sampling_fit(where, vdd, inv_beta):
-    """Static transfer, lag against input, OTA curve, windows and slew."""
-    path = where / "sampling.raw"
-    traces = record_of(path, list(record.TRACES.values()) + ["v(xdut.xp)", "v(xdut.xn)"], sampling_stop())
+def held_pairs(traces, vdd, start):
+    """(sampling edge, end of hold) of every held sample after `start`."""
     time = traces["time"]
-    held = record.samples(traces, vdd, start=record.PERIOD * PREROLL)
-    count = len(ramp_levels())
-    if held.held.size < count:
-        raise FitError(f"{path}: {held.held.size} held samples after the pre-roll, {count} planned")
-    sampled_at, held_at = held.sampled_at[:count], held.held_at[:count]
-    output, ideal = held.held[:count], held.ideal[:count]
-    into_ramp = np.mod(sampled_at, record.PERIOD) - RAMP_CENTRE
-    if np.any(np.abs(into_ramp) > 0.8 * RAMP_HALF):
-        raise FitError(f"sampling edges {into_ramp * 1e9} ns from the ramps' centres")
-    slope = RAMP_SLOPE * np.array([direction for _, direction in ramp_levels()])
-    inputs = measure.value_at(time, traces["v(xdut.xp)"] - traces["v(xdut.xn)"], held_at)
-
-    # OTA input against output
-    otacurve = np.polyfit(output, inputs, 5)[::-1]
-
-    # sampled charge: static cubic plus a lag of quartic time constant. The
-    # OTA term is taken from the fitted curve, as the model evaluates it,
-    # because the OTA input read at the end of hold also carries a part that
-    # follows the input's direction and not the output.
-    charge = output - inv_beta * np.polynomial.polynomial.polyval(output, otacurve)
-    columns = np.column_stack([ideal ** power for power in range(4)]
-                              + [slope * ideal ** power for power in range(5)])
-    solution, *_ = np.linalg.lstsq(columns, charge, rcond=None)
-    static, lag = solution[:4], solution[4:]
-    gain = static[1]
-    tau = -lag / gain
-    residual = charge - columns @ solution
-
-    # clock windows after the bench clock's rising edge; the hold ends after
-    # the next one, so it is timed from the edge before its sample
     level = vdd / 2
-    clock = measure.crossings(time, traces[record.TRACES["clock"]], level, rising=True)
+    holds = measure.hold_ends(time, traces["v(phi2)"], traces["v(clk_source)"], record.PERIOD, level)
+    edges = measure.sampling_instants(time, traces["v(phi1e)"], level)
+    pairs = measure.pair_samples(edges, holds)
+    return pairs[pairs[:, 0] > start]
+
+
+def pwl(points):
+    return " ".join(f"{at * 1e9:.3f}n {value:.5f}" for at, value in points)
+
+
+def ramp(level, direction):
+    """Corners of a ramp through `level` centred on the sampling edge."""
+    first = level - direction * RAMP_SLOPE * RAMP_HALF
+    last = level + direction * RAMP_SLOPE * RAMP_HALF
+    return [(2.0e-9, first), (RAMP_CENTRE - RAMP_HALF, first), (RAMP_CENTRE + RAMP_HALF, last)]
+
+
+# ----------------------------------------------------------------------------
+# Switch on-resistance
+# ----------------------------------------------------------------------------
+def ron_run(header, netlist, folder):
+    return simulate(folder, "ron", bench_deck("sh_core_ron.sp", header, netlist),
+                    [spice.Record("ron.raw", stop=RON_STOP, step=TRAN_STEP)])
+
+
+def ron_fit(where):
+    """Lag of the input switch against level, from the drops of its own
+    bench at the upward and downward ramps (benches/sh_core_ron.sp).
+
+    The drop difference over twice the slope is the time by which the bottom
+    plate follows the input, which is the switch's part of tau(v) with its
+    bottom-plate parasitics counted in."""
+    path = where / "ron.raw"
+    return ron_lag(record_of(path, RON_TRACES, RON_STOP), path)
+
+
+def ron_lag(traces, name):
+    time = traces["time"]
+    levels = np.array(sh_core_ron_post.LEVELS)
+    drops, currents = [], []
+    for offset in sh_core_ron_post.CROSSINGS:
+        instants = sh_core_ron_post.PERIOD * (np.arange(levels.size) + 1) + offset
+        drops.append(measure.value_at(time, traces["v(vin)"] - traces["v(xdut.bp_p)"], instants))
+        currents.append(-measure.value_at(time, traces["i(vmeas)"], instants))
+    swing = currents[0] - currents[1]
+    ratio = swing / (2 * sh_core_ron_post.CS * sh_core_ron_post.SLOPE)
+    low, high = sh_core_ron_post.CURRENT_RANGE
+    if np.any(ratio < low) or np.any(ratio > high):
+        raise FitError(f"{name}: ramp current swings {swing * 1e6} uA are not twice Cs times the slope")
+    lag = (drops[0] - drops[1]) / (2 * sh_core_ron_post.SLOPE)
+    return {"levels": levels, "lag": lag, "ohms": (drops[0] - drops[1]) / swing,
+            "cs": float(np.mean(swing / (2 * sh_core_ron_post.SLOPE)))}
+
+
+# ----------------------------------------------------------------------------
+# Core run: sampling edge and input in hold
+# ----------------------------------------------------------------------------
+def core_periods():
+    """(level, kind) of each period after the pre-roll."""
+    return [(level, kind) for level in LEVELS for kind in CORE_KINDS]
+
+
+def core_stop():
+    return record.PERIOD * (PREROLL + len(core_periods())) + 10e-9
+
+
+def core_source():
+    """Input of the core run. Per level: the level held through the period,
+    a ramp up and a ramp down through it at the sampling edge, and 0.9 V
+    sampled with the level applied in hold, early and late."""
+    points, value = [(0.0, 0.9)], 0.9
+    for index, (level, kind) in enumerate(core_periods()):
+        start = record.PERIOD * (PREROLL + index)
+        if kind == "level":
+            steps = [(2.0e-9, level)]
+        elif kind in HOLD_STEPS:
+            steps = [(2.0e-9, 0.9), (HOLD_STEPS[kind], 0.9), (HOLD_STEPS[kind] + 0.2e-9, level)]
+        else:
+            steps = ramp(level, 1 if kind == "rising" else -1)
+        points += [(start + 1.8e-9, value)] + [(start + at, target) for at, target in steps]
+        value = steps[-1][1]
+    return "Vin_source vin_source 0 pwl(" + pwl(points) + ")"
+
+
+def core_run(header, netlist, folder):
+    text = fixture_deck("core", "core sampling edge and input in hold", header, netlist, "model_core.sp",
+                        [core_source(), BENCH_CLOCK], CORE_TRACES, core_stop())
+    return simulate(folder, "core", text, [spice.Record("core.raw", stop=core_stop(), step=TRAN_STEP)])
+
+
+def hold_drift(time, vin, rate, feed, sampled, held_at):
+    """Held-value change from the input during hold: a rate against the
+    input level, integrated from the sampling edge, and a step that follows
+    the input's change since the sampling edge."""
+    inside = (time >= sampled) & (time <= held_at)
+    integral = float(np.trapezoid(polyval(vin[inside] - 0.9, rate), time[inside]))
+    ends = measure.value_at(time, vin, [sampled, held_at]) - 0.9
+    return integral + float(polyval(ends[1], feed) - polyval(ends[0], feed))
+
+
+def core_fit(where, vdd):
+    """Sampled charge of the core through an ideal hold amplifier: static
+    transfer, lag and slope-square terms at the sampling edge, the input
+    pin's part of the lag, the input during hold and the clock windows."""
+    path = where / "core.raw"
+    traces = record_of(path, CORE_TRACES, core_stop())
+    time = traces["time"]
+    pairs = held_pairs(traces, vdd, record.PERIOD * PREROLL)
+    count = len(core_periods())
+    if len(pairs) < count:
+        raise FitError(f"{path}: {len(pairs)} held samples after the pre-roll, {count} planned")
+    sampled, held_at = pairs[:count, 0], pairs[:count, 1]
+    into_period = np.mod(sampled, record.PERIOD)
+    if np.any(np.abs(into_period - RAMP_CENTRE) > 0.8 * RAMP_HALF):
+        raise FitError(f"{path}: sampling edges {(into_period - RAMP_CENTRE) * 1e9} ns from the ramps' centres")
+    if np.any(into_period > min(HOLD_STEPS.values()) - 0.5e-9):
+        raise FitError(f"{path}: sampling edges at {into_period * 1e9} ns reach the hold-phase step")
+
+    vin = traces["v(vin_source)"]
+    held = measure.value_at(time, traces["v(outp)"] - traces["v(outn)"], held_at)
+    ideal = measure.value_at(time, vin - traces["v(vcm)"], sampled)
+    pin = measure.value_at(time, vin - traces["v(vin)"], sampled)
+    kinds = np.array([kind for _, kind in core_periods()])
+    levels = np.array([level for level, _ in core_periods()])
+    direction = np.select([kinds == "rising", kinds == "falling"], [1.0, -1.0], 0.0)
+
+    # input in hold: held change against the 0.9 V level period, from a step
+    # early and late in hold, split into a rate and a step
+    reference = held[(kinds == "level") & (levels == LEVELS[MIDDLE])][0]
+    shifts, spans = {}, {}
+    for kind, step_at in HOLD_STEPS.items():
+        chosen = kinds == kind
+        shifts[kind] = held[chosen] - reference
+        spans[kind] = held_at[chosen] - (np.floor(sampled[chosen] / record.PERIOD) * record.PERIOD
+                                         + step_at + 0.1e-9)
+    if np.any(spans["hold"] - spans["late"] < 5e-9):
+        raise FitError(f"{path}: the two hold-phase steps lie too close together")
+    rate_values = (shifts["hold"] - shifts["late"]) / (spans["hold"] - spans["late"])
+    feed_values = shifts["hold"] - rate_values * spans["hold"]
+    # Both lie within the run's tolerance at tt, so they are fitted at low
+    # order and padded to the model's quartics.
+    rate = padded(polyfit(LEVELS - 0.9, rate_values, HOLD_FIT_ORDER), HOLD_ORDER)
+    feed = padded(polyfit(LEVELS - 0.9, feed_values, HOLD_FIT_ORDER), HOLD_ORDER)
+    feed[0] = 0.0
+    charge = held - np.array([hold_drift(time, vin, rate, feed, first, last)
+                              for first, last in zip(sampled, held_at)])
+
+    # sampling edge: static cubic, lag against the slope and its square, the
+    # slope counted in units of the ramps' own
+    use = np.isin(kinds, ("level", "rising", "falling"))
+    columns = np.column_stack([ideal ** power for power in range(STATIC_ORDER + 1)]
+                              + [direction * ideal ** power for power in range(TAU_ORDER + 1)]
+                              + [direction ** 2 * ideal ** power for power in range(SQUARE_ORDER + 1)])
+    solution, *_ = np.linalg.lstsq(columns[use], charge[use], rcond=None)
+    static = solution[:STATIC_ORDER + 1]
+    gain = static[1]
+    lag = -solution[STATIC_ORDER + 1:STATIC_ORDER + TAU_ORDER + 2] / RAMP_SLOPE / gain
+    square = solution[STATIC_ORDER + TAU_ORDER + 2:] / RAMP_SLOPE ** 2 / gain
+    residual = charge[use] - columns[use] @ solution
+
+    # input pin: the source resistor's drop over the slope
+    rising, falling = kinds == "rising", kinds == "falling"
+    pin_lag = (pin[rising] - pin[falling]) / (2 * RAMP_SLOPE)
+
+    return {
+        "gain_ratio": gain,
+        "k2": static[2] / gain,
+        "k3": static[3] / gain,
+        "offset": static[0],
+        "lag": lag,
+        "square": square,
+        "pin_lag": pin_lag,
+        "hold_rate": rate,
+        "hold_feed": feed,
+        "rate_values": rate_values,
+        "feed_values": feed_values,
+        "residual": residual,
+        "windows": windows_fit(traces, vdd),
+    }
+
+
+def windows_fit(traces, vdd):
+    """Clock windows after the bench clock's rising edge, from the clock
+    generator in the core run. The hold ends after the next clock edge, so
+    it is timed from the edge before its sample."""
+    time = traces["time"]
+    level = vdd / 2
+    clock = measure.crossings(time, traces["v(clk_source)"], level, rising=True)
+    pairs = held_pairs(traces, vdd, 0.0)
 
     def after_clock(instants, reference_at=None):
         reference_at = instants if reference_at is None else reference_at
@@ -178,38 +331,208 @@ def sampling_fit(where, vdd, inv_beta):
         reference = clock[np.searchsorted(clock, reference_at[keep]) - 1]
         return float(np.median(instants[keep] - reference))
 
-    early = measure.crossings(time, traces[record.TRACES["early"]], level, rising=True)
-    hold = measure.crossings(time, traces[record.TRACES["hold"]], level, rising=True)
-    windows = {
+    early = measure.crossings(time, traces["v(phi1e)"], level, rising=True)
+    hold = measure.crossings(time, traces["v(phi2)"], level, rising=True)
+    return {
         "track_start": after_clock(early),
-        "sample_at": after_clock(sampled_at),
+        "sample_at": after_clock(pairs[:, 0]),
         "hold_start": after_clock(hold),
-        "read_at": after_clock(held_at, sampled_at),
+        "read_at": after_clock(pairs[:, 1], pairs[:, 0]),
     }
 
-    # steepest output slope in hold
-    difference = traces[record.TRACES["outp"]] - traces[record.TRACES["outn"]]
-    steepness = np.abs(np.gradient(difference, time))
-    holds = measure.hold_windows(time, traces[record.TRACES["hold"]], traces[record.TRACES["clock"]],
-                                 record.PERIOD, level)
-    slew = max(float(steepness[(time > start) & (time < end)].max()) for start, end in holds)
+
+# ----------------------------------------------------------------------------
+# OTA in hold
+# ----------------------------------------------------------------------------
+def ota_periods():
+    """(level, kind, start, length) of each period after the pre-roll: per
+    level an ordinary period, a ramp up and a ramp down through it at the
+    sampling edge and a period whose hold lasts LONG_HOLD."""
+    periods, start = [], record.PERIOD * PREROLL
+    for level in OTA_LEVELS:
+        for kind in OTA_KINDS:
+            length = record.PERIOD / 2 + LONG_HOLD if kind == "settled" else record.PERIOD
+            periods.append((level, kind, start, length))
+            start += length
+    return periods
+
+
+def ota_stop():
+    _, _, start, length = ota_periods()[-1]
+    return start + length + 10e-9
+
+
+def ota_sources():
+    """Plate level and clock of the OTA run. The clock rises at each
+    period's start and falls 25 ns later, so a long period has a long hold."""
+    starts = [record.PERIOD * period for period in range(PREROLL)]
+    starts += [start for _, _, start, _ in ota_periods()] + [ota_stop() - 10e-9]
+    clock = [(0.0, 0.0)]
+    for start in starts:
+        clock += [(start + 0.01e-9, 0.0), (start + 0.21e-9, 1.0), (start + 25.01e-9, 1.0), (start + 25.21e-9, 0.0)]
+    levels, value = [(0.0, 0.0)], 0.0
+    for level, kind, start, _ in ota_periods():
+        steps = ramp(level, 1 if kind == "rising" else -1) if kind in ("rising", "falling") else [(2.0e-9, level)]
+        levels += [(start + 1.8e-9, value)] + [(start + at, target) for at, target in steps]
+        value = steps[-1][1]
+    return ["Vlevel level 0 pwl(" + pwl(levels) + ")",
+            "Vclk_unit clk_unit 0 pwl(" + pwl(clock) + ")",
+            "Bclk_source clk_source 0 v = {vdd} * v(clk_unit)"]
+
+
+def ota_run(header, netlist, folder):
+    text = fixture_deck("ota", "ota hold-phase transfer, loop and slew", header, netlist, "model_ota.sp",
+                        ota_sources(), OTA_TRACES, ota_stop())
+    return simulate(folder, "ota", text, [spice.Record("ota.raw", stop=ota_stop(), step=TRAN_STEP)])
+
+
+def step_error(crossover_hz, margin_deg, time):
+    """Normalised error of the model's loop K/(s(1 + s/p)) after a step,
+    for every crossover (rows) at the times given (columns)."""
+    omega = 2 * np.pi * np.asarray(crossover_hz)[:, None]
+    pole = omega * math.tan(math.radians(margin_deg))
+    gain = omega * np.sqrt(1 + (omega / pole) ** 2)
+    # s^2 + p s + K p = 0
+    discriminant = (pole * pole - 4 * gain * pole).astype(complex)
+    first = (-pole + np.sqrt(discriminant)) / 2
+    second = (-pole - np.sqrt(discriminant)) / 2
+    return np.real((second * np.exp(first * time) - first * np.exp(second * time)) / (second - first))
+
+
+def loop_fit(time, output, start, end, final):
+    """Crossover and margin of the model's loop that best follow one long
+    hold's settling, aligned where the error falls through TAIL_FROM."""
+    inside = (time > start) & (time < end)
+    error = (final - output[inside]) / final
+    instants = time[inside]
+    above = np.nonzero(np.abs(error) > TAIL_FROM)[0]
+    if above.size == 0 or above[-1] + 1 >= error.size:
+        raise FitError(f"the long hold at {start * 1e9:.1f} ns never falls below {TAIL_FROM:.0%} of its step")
+    origin = instants[above[-1] + 1]
+    below = np.nonzero(np.abs(error) > TAIL_TO)[0]
+    stop = instants[below[-1]] if below.size else instants[-1]
+    chosen = (instants >= origin) & (instants <= stop)
+    grid = np.linspace(0.0, stop - origin, 200)
+    measured = np.interp(grid + origin, instants[chosen], error[chosen])
+
+    best = (np.inf, None, None)
+    fine = np.linspace(0.0, 20.0, 4000)[None, :] / (2 * np.pi * CROSSOVERS[:, None])
+    for margin in MARGINS:
+        # model time of its own TAIL_FROM crossing, for each crossover
+        model = step_error(CROSSOVERS, margin, fine)
+        late = np.abs(model) > TAIL_FROM
+        index = np.where(late.any(axis=1), late.shape[1] - 1 - np.argmax(late[:, ::-1], axis=1), 0)
+        shift = fine[np.arange(CROSSOVERS.size), np.minimum(index + 1, fine.shape[1] - 1)]
+        curves = step_error(CROSSOVERS, margin, grid[None, :] + shift[:, None])
+        cost = np.sum((curves - measured[None, :]) ** 2, axis=1)
+        at = int(np.argmin(cost))
+        if cost[at] < best[0]:
+            best = (float(cost[at]), float(CROSSOVERS[at]), float(margin))
+    cost, crossover, margin = best
+    return crossover, margin, math.sqrt(cost / grid.size)
+
+
+def ota_fit(where, vdd):
+    """From the OTA run: its DC transfer over the output swing at the end
+    of the long holds, the feedback factor of the hold network, the slew
+    rate and the loop that settles the small step."""
+    path = where / "ota.raw"
+    traces = record_of(path, OTA_TRACES, ota_stop())
+    time = traces["time"]
+    pairs = held_pairs(traces, vdd, record.PERIOD * PREROLL)
+    periods = ota_periods()
+    if len(pairs) < len(periods):
+        raise FitError(f"{path}: {len(pairs)} held samples after the pre-roll, {len(periods)} planned")
+    sampled, held_at = pairs[:len(periods), 0], pairs[:len(periods), 1]
+    output = traces["v(outp)"] - traces["v(outn)"]
+    held = measure.value_at(time, output, held_at)
+    inputs = measure.value_at(time, traces["v(xp)"] - traces["v(xn)"], held_at)
+    ideal = measure.value_at(time, traces["v(level)"], sampled)
+    kinds = np.array([kind for _, kind, _, _ in periods])
+    levels = np.array([level for level, _, _, _ in periods])
+
+    # DC transfer
+    settled = kinds == "settled"
+    if np.ptp(held[settled]) < 0.8 * np.ptp(OTA_LEVELS):
+        raise FitError(f"{path}: the held outputs span {np.ptp(held[settled]):.3f} V "
+                       f"for levels over {np.ptp(OTA_LEVELS)} V")
+    curve = polyfit(held[settled], inputs[settled], OTA_ORDER)
+
+    # The fixture's capacitors are equal, so the held error is the OTA input
+    # times (Cs + Ch + Cx) / Ch.
+    error = held[settled] - ideal[settled]
+    columns = np.column_stack([inputs[settled], np.ones(settled.sum())])
+    (inv_beta, _), *_ = np.linalg.lstsq(columns, error, rcond=None)
+
+    # loop from the small step's long hold
+    holds = measure.hold_windows(time, traces["v(phi2)"], traces["v(clk_source)"], record.PERIOD, vdd / 2)
+
+    def window_of(index):
+        inside = (holds[:, 0] > sampled[index]) & (holds[:, 0] < held_at[index])
+        return holds[np.nonzero(inside)[0][0]]
+
+    small = np.nonzero(settled & (levels == OTA_LEVELS[SMALL_STEP]))[0][0]
+    window = window_of(small)
+    crossover, margin, misfit = loop_fit(time, output, window[0], held_at[small], held[small])
+
+    # slow tail: what each long hold still lacks at the ordinary read
+    ordinary = np.nonzero(kinds == "level")[0]
+    length = float(np.median([held_at[index] - window_of(index)[0] for index in ordinary]))
+    early = np.array([measure.value_at(time, output, window_of(index)[0] + length)
+                      for index in np.nonzero(settled)[0]])
+    tail_values = early - held[settled]
+    powers = np.column_stack([held[settled] ** power for power in range(1, TAIL_ORDER + 1)])
+    tail, *_ = np.linalg.lstsq(powers, tail_values, rcond=None)
+
+    # lag at the sampling edge against level; the constant part is the
+    # fixture's ideal network and is dropped
+    rising, falling = kinds == "rising", kinds == "falling"
+    lag_values = -(held[rising] - held[falling]) / (2 * RAMP_SLOPE)
+    lag = polyfit(OTA_LEVELS, lag_values, OTA_LAG_ORDER)
+    own_lag = lag[0]
+    lag[0] = 0.0
+
+    # steepest slope in hold; the plate short first kicks the outputs through
+    # Ch faster than the OTA drives them, so that kick is left out
+    steepness = np.abs(np.gradient(output, time))
+    slew = max(float(steepness[(time > start + SLEW_GUARD) & (time < end)].max()) for start, end in holds)
 
     return {
-        "h": otacurve,
-        "gain_ratio": gain,
-        "k2": static[2] / gain,
-        "k3": static[3] / gain,
-        "offset": static[0] + inv_beta * otacurve[0],
-        "tau": tau,
-        "windows": windows,
+        "h": curve,
+        "inv_beta": float(inv_beta),
         "slew_rate": slew,
-        "residual": residual,
+        "crossover_hz": crossover,
+        "margin_deg": margin,
+        "loop_misfit": misfit,
+        "tail": tail,
+        "tail_values": tail_values,
+        "lag": lag,
+        "lag_values": lag_values,
+        "own_lag": own_lag,
+        "settled": held[settled],
+        "residual": inputs[settled] - polyval(held[settled], curve),
     }
+
+
+# ----------------------------------------------------------------------------
+# Noise for long records
+# ----------------------------------------------------------------------------
+def sampled_noise(ron, ota, temperature):
+    """Top-plate kT/C of both sides frozen at phi1e, at the output:
+    kT (Cs + Ch + Cx) per side over Ch squared, with Ch equal to the Cs of
+    the on-resistance bench and Cs + Ch + Cx from the OTA run's 1/beta."""
+    hold_cap = ron["cs"]
+    return math.sqrt(2 * BOLTZMANN * (temperature + 273.15) * ota["inv_beta"] / hold_cap)
 
 
 # ----------------------------------------------------------------------------
 # Transistor SFDR record
 # ----------------------------------------------------------------------------
+def sfdr_run(header, netlist, folder):
+    return simulate(folder, "sfdr", bench_deck("sfdr.sp", header, netlist),
+                    [spice.Record("sfdr.raw", stop=sfdr_post.PERIODS * record.PERIOD, step=TRAN_STEP)])
+
+
 def transistor_sfdr(where, vdd):
     path = where / "sfdr.raw"
     traces = record_of(path, list(record.TRACES.values()), sfdr_post.PERIODS * record.PERIOD)
@@ -219,6 +542,9 @@ def transistor_sfdr(where, vdd):
         raise FitError(f"{path}: {error}") from error
 
 
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
 def bench_record(periods):
     """The sfdr bench's input and clock at the model's step.
 
@@ -256,8 +582,125 @@ def model_settling(params, folder):
 
 
 # ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+def padded(coefficients, order):
+    return np.pad(np.asarray(coefficients, dtype=float), (0, order + 1 - len(coefficients)))
+
+
+def sampling_lag(ron, core, ota):
+    """tau(v) against v - 0.9 V in four parts: the input switch from its
+    own bench, the bench's source resistor on the input pin and the rest of
+    the core run's lag (the early switches), and the OTA's level-dependent
+    part.
+
+    The OTA's part follows the charge that the lag leaves on one side's top
+    plate, which moves the top plates' common mode in hold. The OTA run
+    gives it per unit of its own network's lag, so it is scaled to the
+    core run's lag at 0.9 V."""
+    switch = polyfit(ron["levels"] - 0.9, ron["lag"], TAU_ORDER)
+    pin = polyfit(LEVELS - 0.9, core["pin_lag"], TAU_ORDER)
+    span = np.linspace(LEVELS[0], LEVELS[-1], 61) - 0.9
+    rest = polyfit(span, polyval(span, core["lag"]) - polyval(span, switch) - polyval(span, pin), TAU_ORDER)
+    scale = core["lag"][0] / ota["own_lag"]
+    amplifier = scale * padded(ota["lag"], TAU_ORDER)
+    return {"switch": switch, "pin": pin, "rest": rest, "ota": amplifier, "scale": scale,
+            "tau": switch + pin + rest + amplifier}
+
+
+def parameters(core, ota, lag):
+    params = {f"tau{index}": value for index, value in enumerate(lag["tau"])}
+    params.update(core["windows"])
+    params.update({
+        "period": record.PERIOD,
+        "k2": core["k2"], "k3": core["k3"],
+        "gain_ratio": core["gain_ratio"], "inv_beta": ota["inv_beta"],
+        "offset": core["offset"] + ota["inv_beta"] * ota["h"][0],
+        "loop_crossover_hz": ota["crossover_hz"],
+        "phase_margin_deg": ota["margin_deg"],
+        "slew_rate": ota["slew_rate"],
+        "noise_rms": 0.0, "seed": 1,
+    })
+    params.update({f"h{index}": ota["h"][index] for index in range(1, OTA_ORDER + 1)})
+    params.update({f"slow_tail{index + 1}": value for index, value in enumerate(ota["tail"])})
+    params.update({f"slope_square{index}": value for index, value in enumerate(padded(core["square"], SQUARE_ORDER))})
+    params.update({f"hold_rate{index}": value for index, value in enumerate(core["hold_rate"])})
+    params.update({f"hold_feed{index}": core["hold_feed"][index] for index in range(1, HOLD_ORDER + 1)})
+    return params
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
+def timed(function, *arguments):
+    start = clock_time.monotonic()
+    result = function(*arguments)
+    return result, clock_time.monotonic() - start
+
+
+def block_runs(header, netlist, folder, vdd, seconds):
+    """The block runs in turn, beside the transistor record."""
+    where, seconds["on-resistance"] = timed(ron_run, header, netlist, folder)
+    ron = ron_fit(where)
+    where, seconds["core"] = timed(core_run, header, netlist, folder)
+    core = core_fit(where, vdd)
+    where, seconds["ota"] = timed(ota_run, header, netlist, folder)
+    ota = ota_fit(where, vdd)
+    return ron, core, ota
+
+
+def report(ron, core, ota, noise, lag, params, figures, seconds):
+    centred = LEVELS - 0.9
+
+    def picoseconds(coefficients):
+        return ", ".join(f"{value * 1e12:.2f}" for value in polyval(centred, coefficients))
+
+    print("levels (V): " + ", ".join(f"{level:.3f}" for level in LEVELS))
+    print("switch on-resistance (sh_core_ron bench, ohm): " + ", ".join(
+        f"{level:.2f} V {ohm:.2f}" for level, ohm in zip(ron["levels"], ron["ohms"])))
+    print(f"sampling lag, input switch (sh_core_ron bench, ps): {picoseconds(lag['switch'])}")
+    print(f"sampling lag, input pin (core run, ps): {picoseconds(lag['pin'])}")
+    print(f"sampling lag, rest of the sampling edge (core run, ps): {picoseconds(lag['rest'])}")
+    print(f"sampling lag, OTA's level-dependent part (OTA run, scaled by {lag['scale']:.3f} to the core run's "
+          f"lag, ps): {picoseconds(lag['ota'])}")
+    print(f"sampling lag tau(v) of the model (ps): {picoseconds(lag['tau'])}")
+    square = [params[f"slope_square{index}"] for index in range(SQUARE_ORDER + 1)]
+    print(f"slope-square term at {RAMP_SLOPE * 1e-6:.0f} V/us (core run, uV): "
+          + ", ".join(f"{value * RAMP_SLOPE ** 2 * 1e6:+.1f}" for value in polyval(centred, square)))
+    print("input in hold, rate (core run, uV/us): "
+          + ", ".join(f"{value:+.2f}" for value in core["rate_values"]))
+    print("input in hold, step (core run, uV): "
+          + ", ".join(f"{value * 1e6:+.2f}" for value in core["feed_values"]))
+    print(f"core run: gain {core['gain_ratio']:.6f}, k2 {core['k2']:.3e}, k3 {core['k3']:.3e}, "
+          f"offset {core['offset'] * 1e3:.3f} mV, fit residual {np.abs(core['residual']).max() * 1e6:.1f} uV")
+    print("OTA DC gain over the output (OTA run, long holds): " + ", ".join(
+        f"{v:+.2f} V {20 * math.log10(1 / abs(polyval(v, np.polynomial.polynomial.polyder(ota['h'])))):.1f} dB"
+        for v in (-0.75, -0.4, 0.0, 0.4, 0.75))
+        + f", fit residual {np.abs(ota['residual']).max() * 1e6:.2f} uV")
+    print("OTA run, long hold at the ordinary read against its end (uV): " + ", ".join(
+        f"{level:+.2f} V {value * 1e6:+.1f}" for level, value in zip(OTA_LEVELS, ota["tail_values"])))
+    print("OTA run, lag at the sampling edge (ps): " + ", ".join(
+        f"{level:+.2f} V {value * 1e12:.2f}" for level, value in zip(OTA_LEVELS, ota["lag_values"])))
+    print(f"OTA run: 1/beta {ota['inv_beta']:.4f}, loop crossover {ota['crossover_hz'] * 1e-6:.2f} MHz, "
+          f"margin {ota['margin_deg']:.1f} deg (small-step fit, rms misfit {ota['loop_misfit'] * 100:.2f} % "
+          f"of the step), slew {ota['slew_rate'] * 1e-6:.1f} V/us (differential)")
+    print("clock windows after clk rising (clock generator in the core run): " + ", ".join(
+        f"{name} {value * 1e9:.3f} ns" for name, value in core["windows"].items()))
+    print(f"noise for long records {noise * 1e6:.1f} uV, the top plates' kT/C alone (the OTA's and the "
+          "bench's noise are not counted), off in the comparison because the transistor transient is noiseless")
+    print("wall time: " + ", ".join(f"{name} {value:.0f} s" for name, value in seconds.items()))
+    transistor, modelled, settling = figures
+    print(f"transistor_sfdr_db = {transistor:.3f}")
+    print(f"model_sfdr_db = {modelled:.3f}")
+    print(f"sfdr_error_db = {abs(modelled - transistor):.3f}")
+    print(f"settling_error_uv = {settling * 1e6:.3f}")
+    print(f"loop_crossover_mhz = {ota['crossover_hz'] * 1e-6:.2f}")
+    print(f"slew_v_per_us = {ota['slew_rate'] * 1e-6:.1f}")
+    print(f"lag_spread_ps = {np.ptp(polyval(centred, lag['tau'])) * 1e12:.3f}")
+    print(f"switch_lag_spread_ps = {np.ptp(polyval(centred, lag['switch'])) * 1e12:.3f}")
+    print(f"bench_wall_s = {seconds['bench']:.0f}")
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -265,76 +708,35 @@ def main():
         sys.stderr.write("model: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set\n")
         return 2
     folder = record.run_folder()
-    vdd = record.supply()
+    start = clock_time.monotonic()
+    seconds = {}
 
     try:
-        loop, _ = post("loop", simulate(folder, "loop", bench_deck("loop.sp", header, netlist),
-                                        [spice.Record("loop.raw", points=LOOP_POINTS)]))
-        noise, noise_log = post("noise", simulate(folder, "noise", bench_deck("noise.sp", header, netlist),
-                                                  [spice.Record(name, points=1) for name in NOISE_FILES]))
-        found = re.search(r"beta ([0-9.]+)", noise_log)
-        if not found:
-            raise FitError("the noise bench printed no feedback factor")
-        beta = float(found.group(1))
-        found = re.search(r"Ch ([0-9.]+) pF", noise_log)
-        if not found:
-            raise FitError("the noise bench printed no hold capacitance")
-        cs = float(found.group(1)) * 1e-12
-        if not BETA_RANGE[0] < beta < BETA_RANGE[1]:
-            raise FitError(f"feedback factor {beta} is out of range")
+        vdd = record.supply()
 
-        sampling = simulate(folder, "sampling", sampling_deck(header, netlist),
-                            [spice.Record("sampling.raw", stop=sampling_stop(), step=TRAN_STEP)])
-        static = sampling_fit(sampling, vdd, 1 / beta)
-        sfdr = simulate(folder, "sfdr", bench_deck("sfdr.sp", header, netlist),
-                        [spice.Record("sfdr.raw", stop=sfdr_post.PERIODS * record.PERIOD, step=TRAN_STEP)])
-        transistor = transistor_sfdr(sfdr, vdd)
+        # The comparison record is the longest run, so the block runs go
+        # beside it, one ngspice at a time.
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            job = pool.submit(timed, sfdr_run, header, netlist, folder)
+            try:
+                ron, core, ota = block_runs(header, netlist, folder, vdd, seconds)
+            finally:
+                where, seconds["sfdr"] = job.result()
+        transistor = transistor_sfdr(where, vdd)
 
-        params = {f"tau{index}": value for index, value in enumerate(static["tau"])}
-        params.update(static["windows"])
-        params.update({
-            "period": record.PERIOD,
-            "k2": static["k2"], "k3": static["k3"],
-            "gain_ratio": static["gain_ratio"], "inv_beta": 1 / beta, "offset": static["offset"],
-            "loop_crossover_hz": loop["crossover_mhz"] * 1e6,
-            "phase_margin_deg": min(loop["phase_margin_deg"], MARGIN_CAP),
-            "slew_rate": static["slew_rate"],
-            "noise_rms": 0.0, "seed": 1,
-        })
-        params.update({f"h{index}": static["h"][index] for index in range(1, 6)})
+        lag = sampling_lag(ron, core, ota)
+        params = parameters(core, ota, lag)
+        noise = sampled_noise(ron, ota, float(os.environ.get("SIGNOFF_TEMP", "27")))
         sha_model.write_params(params, folder / "model_params.txt")
-        sha_model.write_params(dict(params, noise_rms=noise["output_uv"] * 1e-6), folder / "model_params_noise.txt")
+        sha_model.write_params(dict(params, noise_rms=noise), folder / "model_params_noise.txt")
         modelled = model_sfdr(params, folder / "model")
         settling = model_settling(params, folder / "model")
     except (FitError, measure.MeasurementError, rawfile.RawFileError, sha_model.ModelError, KeyError) as error:
         sys.stderr.write(f"model: {error}\n")
         return 1
 
-    tau = np.polynomial.polynomial.polyval(LEVELS - 0.9, static["tau"])
-    print("sampling lag: " + ", ".join(f"{level:.3f} V {value * 1e12:.2f} ps" for level, value in zip(LEVELS, tau)))
-    print(f"sampling lag spread {np.ptp(tau) * 1e12:.3f} ps over {LEVELS[0]} to {LEVELS[-1]} V, "
-          f"{np.ptp(tau) / cs:.2f} ohm of series resistance on Cs, taken equal to Ch ({cs * 1e12:.3f} pF)")
-    print("OTA gain over the output: " + ", ".join(
-        f"{v:+.2f} V {20 * math.log10(1 / abs(np.polyval(np.polyder(static['h'][::-1]), v))):.1f} dB"
-        for v in (-0.75, -0.4, 0.0, 0.4, 0.75)))
-    print("clock windows after clk rising: " + ", ".join(f"{name} {value * 1e9:.3f} ns"
-                                                       for name, value in static["windows"].items()))
-    print(f"static fit: gain {static['gain_ratio']:.6f}, k2 {static['k2']:.3e}, k3 {static['k3']:.3e}, "
-          f"offset {static['offset'] * 1e3:.3f} mV, fit residual {np.abs(static['residual']).max() * 1e6:.1f} uV")
-    if loop["phase_margin_deg"] > MARGIN_CAP:
-        print(f"the loop's margin of {loop['phase_margin_deg']:.2f} deg lies beyond the two-pole model, "
-              f"which settles as a single pole at {MARGIN_CAP:g} deg")
-    print(f"loop: crossover {loop['crossover_mhz']:.2f} MHz, margin {loop['phase_margin_deg']:.2f} deg, "
-          f"beta {beta:.4f}, slew {static['slew_rate'] * 1e-6:.1f} V/us (differential)")
-    print(f"noise for long records {noise['output_uv']:.1f} uV (estimate of the noise bench), "
-          "off in the comparison because the transistor transient is noiseless")
-    print(f"transistor_sfdr_db = {transistor:.3f}")
-    print(f"model_sfdr_db = {modelled:.3f}")
-    print(f"sfdr_error_db = {abs(modelled - transistor):.3f}")
-    print(f"settling_error_uv = {settling * 1e6:.3f}")
-    print(f"loop_crossover_mhz = {loop['crossover_mhz']:.2f}")
-    print(f"slew_v_per_us = {static['slew_rate'] * 1e-6:.1f}")
-    print(f"lag_spread_ps = {np.ptp(tau) * 1e12:.3f}")
+    seconds["bench"] = clock_time.monotonic() - start
+    report(ron, core, ota, noise, lag, params, (transistor, modelled, settling), seconds)
     return 0
 
 
