@@ -17,6 +17,36 @@ PMOS_REFERENCE = (8.0, 0.5)         # vbp and vbcm diodes, the OTA's mirror unit
 CM_REFERENCE_W = 8.0
 TRIM_UNIT = (1.06, 4.0)             # trim DAC unit, from size_trim_dac.py
 TRIM_UNIT_A = 0.507e-6
+# The trim unit comes from a replica of the OTA's input stage, so that its
+# correction at the input, I/gm1, holds over temperature. In an op of the OTA,
+# bias and DAC at tt (schematic), a unit fixed by the bench current gave I/gm1
+# 17 % low at -40 C and 15 % high at 85 C, and the replica gives 1.3 % low
+# and 0.8 % high.
+OTA_TAIL_UNITS = 48                 # ota.XT, 384 um of mirror units
+REPLICA_UNITS = 4                   # replica tail, one side at 40 uA
+PAIR = (160.0, 0.5)                 # ota.XP1, pfet_01v8_lvt
+PAIR_CASCODE = (680.0, 0.75)        # ota.XC1, pfet_01v8_lvt
+DIVIDER_UNITS = (11, 1, 4)          # res_high_po_0p35 units: vdd to vg1, vg1 to vg2, vg2 to vss
+DIVIDER_L = 20.0
+# Op at tt: XLD0 and XLD1 carry 30.3 uA, 0.87 of gm/ID times the step from
+# the tables, because the tail copies run below their unit (as ota.XT does)
+# and the pair is pulled well apart.
+REPLICA_SHARE = 0.87
+# nfet_01v8_lvt, W and L. The sink's drain follows itrim over 0.19 V from -40
+# to 85 C, and at L=4 its copy of XLD stays within 0.8 % (op at tt).
+DIFFERENCE_UNIT = (20.0, 4.0)
+DIFFERENCE_UNITS = 2                # per diode, the sink has one
+# Start-up of the trim reference. The replica conducts only once the supply
+# clears its tail and pair, and until then XSK draws a little current out of
+# itrim, its gate held at vdd by XRS from the start of the ramp. A copy of the
+# bench current there pulled itrim down just as the DAC's units crossed
+# threshold, and their drain nodes went to -1.06 V (block ramp at ff_cold,
+# schematic). XSH, a quarter of a difference unit, takes XRS's current and
+# holds start within 70 mV of vss once the replica runs, where XSK leaks at
+# most 16 pA (op at tt, ss_hot and ff_cold).
+START_PULL_UP_L = 1000.0            # res_high_po_0p35, 1 Mohm
+START_HANDOVER = (5.0, 4.0)         # nfet_01v8_lvt, gate on rd2
+START_SINK = (0.42, 4.0)            # nfet_01v8_lvt, gate on start
 CASCODE_GATE = 0.175                # vbc at tt, splits the pair and cascode headroom
 # The OTA's cascode gates couple several pF from the pair's drains onto vbc,
 # which dipped to -0.13 V after a phase change and recovered over 44 ns.
@@ -36,7 +66,19 @@ def at_density(name, length, density, corner):
 
 point = gmid.at_gm_id(INPUT[0], INPUT[1], INPUT[2])
 input_w = gmid.round_to(REFERENCE_A / point["id_w"], 0.5)
-trim_units = round(REFERENCE_A / TRIM_UNIT_A)
+scale = OTA_TAIL_UNITS // REPLICA_UNITS
+replica_w = gmid.round_to(PAIR[0] / scale, 0.01)
+replica_cascode_w = gmid.round_to(PAIR_CASCODE[0] / scale, 0.01)
+replica_side_a = REPLICA_UNITS * REFERENCE_A / 2
+replica_rows = [row for row in gmid.device("pfet_01v8_lvt", PAIR[1]) if row["vgs"] > 0.2]
+replica_gm_id = gmid._interpolate(replica_rows, "id_w", replica_side_a / replica_w, "gm_id")
+divider_units = sum(DIVIDER_UNITS)
+divider_r = RCG_END + RCG_PER_UM * DIVIDER_L
+gate_low = 1.8 * DIVIDER_UNITS[2] / divider_units
+gate_step = 1.8 * DIVIDER_UNITS[1] / divider_units
+difference_a = REPLICA_SHARE * replica_gm_id * replica_side_a * gate_step
+sink_a = difference_a / DIFFERENCE_UNITS
+trim_units = round(sink_a / TRIM_UNIT_A)
 cascode_gate_a = CASCODE_GATE_UNITS * REFERENCE_A
 cascode_gate_l = max(0.5, gmid.round_to((CASCODE_GATE / cascode_gate_a - RCG_END) / RCG_PER_UM, 0.5))
 cascode_gate_r = RCG_END + RCG_PER_UM * cascode_gate_l
@@ -46,18 +88,33 @@ cascode_cap_side = gmid.mim_side(CASCODE_GATE_CAP)
 for corner in CORNERS:
     vbp = at_density("pfet_01v8", PMOS_REFERENCE[1], REFERENCE_A / PMOS_REFERENCE[0], corner)
     sys.stderr.write(f"{corner:8s} |VGS| vbp {vbp:.3f} V\n")
-sys.stderr.write(f"input diode {input_w} um at gm/ID {INPUT[2]:g}, "
-                 f"trim reference {trim_units} DAC units of {REFERENCE_A / trim_units * 1e6:.3f} uA\n"
+sys.stderr.write(f"input diode {input_w} um at gm/ID {INPUT[2]:g}\n"
+                 f"trim replica 1/{scale}: pair {replica_w:g} um at {replica_side_a / replica_w * 1e6:.2f} uA/um, "
+                 f"gm/ID {replica_gm_id:.2f}, cascodes {replica_cascode_w:g} um\n"
+                 f"gates {gate_low + gate_step:.4f} and {gate_low:.4f} V at 1.8 V, step {gate_step * 1e3:.1f} mV, "
+                 f"divider {divider_units} units of {divider_r / 1e3:.1f} kohm, "
+                 f"{1.8 / (divider_units * divider_r) * 1e6:.2f} uA\n"
+                 f"difference {difference_a * 1e6:.1f} uA, sink {sink_a * 1e6:.2f} uA into {trim_units} DAC units "
+                 f"of {sink_a / trim_units * 1e6:.3f} uA\n"
+                 f"start-up pull-up {(RCG_END + RCG_PER_UM * START_PULL_UP_L) / 1e6:.2f} Mohm\n"
                  f"vbc {cascode_gate_v:.3f} V at tt, {cascode_gate_a * 1e6:.0f} uA into {cascode_gate_l:g} um "
                  f"of res_high_po_0p35 ({cascode_gate_r:.0f} ohm)\n"
                  f"vbc kick {CASCODE_COUPLING / (CASCODE_COUPLING + CASCODE_GATE_CAP):.2f} of the cascode "
                  f"sources' step, recovery {cascode_gate_r * (CASCODE_COUPLING + CASCODE_GATE_CAP) * 1e9:.0f} ns "
                  f"with a {cascode_cap_side:g} um MIM\n")
 
-print(f"bias.XN[RPCT] w={input_w:g} l={INPUT[1]:g}")
+print(f"bias.XN[RPC] w={input_w:g} l={INPUT[1]:g}")
 print(f"bias.XPC* w={PMOS_REFERENCE[0]:g} l={PMOS_REFERENCE[1]:g}")
 print(f"bias.XDP w={PMOS_REFERENCE[0]:g} l={PMOS_REFERENCE[1]:g}")
 print(f"bias.XDC w={CM_REFERENCE_W:g} l={PMOS_REFERENCE[1]:g}")
 print(f"bias.XDT* w={TRIM_UNIT[0]:g} l={TRIM_UNIT[1]:g}")
+print(f"bias.XTR* w={PMOS_REFERENCE[0]:g} l={PMOS_REFERENCE[1]:g}")
+print(f"bias.XPR? w={replica_w:g} l={PAIR[1]:g}")
+print(f"bias.XCR? w={replica_cascode_w:g} l={PAIR_CASCODE[1]:g}")
+print(f"bias.XL[ABDS]? w={DIFFERENCE_UNIT[0]:g} l={DIFFERENCE_UNIT[1]:g}")
+print(f"bias.XRS l={START_PULL_UP_L:g}")
+print(f"bias.XSH w={START_HANDOVER[0]:g} l={START_HANDOVER[1]:g}")
+print(f"bias.XSK w={START_SINK[0]:g} l={START_SINK[1]:g}")
+print(f"bias.XRD* l={DIVIDER_L:g}")
 print(f"bias.XRC l={cascode_gate_l:g}")
 print(f"bias.XCC w={cascode_cap_side:g} l={cascode_cap_side:g}")

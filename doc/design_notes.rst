@@ -433,7 +433,7 @@ at ff_cold and 15.7 to 21.6 mV at the other corners.
 The trim unit is a fixed share of the 20 uA bench current, so its
 correction at the input, about I/gm1, rises by about 30 % from -40 C to
 85 C, and a sample trimmed at 27 C drifts by about 16 % of its correction.
-The stretch row offset_drift reads 2.82 mV against 1.5 mV. The attempt is
+The stretch row offset_drift reads 2.82 mV against 1.5 mV. The attempts are
 recorded in the following table.
 
 .. list-table::
@@ -455,6 +455,22 @@ recorded in the following table.
        supply-ramp case at every corner, against 1.98 V, because the
        replica's difference current is not yet set while the supply rises
        and the unit nodes float. Withdrawn.
+   * - Unit from a 1/12 replica of the quiet OTA's input stage (tail, lvt
+       pair and lvt cascodes on vbc, as in ota.sp), gates 112.5 mV apart on
+       a divider of like poly units, the difference of its drain currents
+       into 30 diode units of the DAC's 1.06/4 pfet; a weak start-up sink
+       on itrim, held on by a poly pull-up and turned off by the replica's
+       difference current
+     - In an operating-point check of the OTA, bias and DAC at tt the unit
+       over gm1 moved by -1.3 % at -40 C and +0.8 % at 85 C, against -17 %
+       and +15 % with the unit fixed by the bench current. ``signoff sim``
+       of the trim bench at tt (core extracted, 20 samples) read a drift of
+       1.920 mV, two samples over 1.5 mV, residual 0.499 mV and 20 codes of
+       headroom at worst, against 2.452 mV and five samples with the fixed
+       unit in the same bench. The stress bench read 1.967 V at ff_cold (supply
+       ramp 1.962 V) and 1.819 V at ss_cold, forward bias 0.232 and 0.258 V,
+       with the DAC's unit nodes between 0 V and vdd through the ramp.
+       Offset drift still open
 
 The failures met on the way were a diode bank drawn as one wide device in a
 first deck, which doubled the unit current through the narrow-width effect
@@ -463,6 +479,78 @@ error in the copied difference with 1 or 2 um nmos units, whose drain
 followed itrim over 0.19 V (4 um units hold it within 0.7 %). A unit that
 follows gm1 must also keep its nodes tied while the supply ramps, for
 example with a start-up sink that hands over to the replica.
+
+The replica of the quiet OTA's input stage sets the DAC's unit as the
+difference of its two drain currents, so the correction at the input tracks
+gm1 to about 1 %. The trim bench at tt was run on both references with the
+same extracted core and the same 20 seeds, and each sample's drift was
+fitted by a straight line against its chosen code, as in the following
+table.
+
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Trim reference
+     - Drift, worst
+     - Over 1.5 mV
+     - Slope at -40 C and 85 C
+     - Scatter at -40 C and 85 C
+   * - Fixed share of the bench current
+     - 2.452 mV (sample 7)
+     - 5 of 20
+     - -115 and +128 uV per code
+     - 0.64 and 0.75 mV
+   * - Replica of the input stage
+     - 1.920 mV (sample 8)
+     - 2 of 20
+     - +2.5 and +10.7 uV per code
+     - 0.62 and 0.73 mV
+
+One code moves the output by about 0.8 mV. With the replica the drift no
+longer depends on the code, and what remains is the scatter, the drift of
+the untrimmed offset itself, which is the same with either reference and
+which a trim at one temperature cannot follow. The worst sample (sample 8)
+sits at code 32 with both references, where each side of the DAC carries 32
+units, and reads 1.987 and 1.920 mV. Sample 17 (code 40) reads 1.514 mV with
+the replica and 0.581 mV with the fixed share, whose mistracking over eight
+codes happened to cancel most of its own drift at 85 C. The bias has more
+devices than before, so the mismatch draws of the blocks netlisted after it
+(the DAC) differ between the two runs. The untrimmed offsets moved by up to
+0.19 mV between the two start-up variants of the replica for that reason,
+while their drifts agreed within 0.06 mV.
+
+A first deck of the replica left the old sink XNT (a copy of the bench
+current) on itrim beside the replica's sink. The unit came out at 1.15 uA
+in place of 0.51 uA, and the unit over gm1 still moved by -10 % and +9 %
+(operating-point check at tt). XNT was removed.
+
+A start-up that passed a copy of the bench current out of itrim, switched
+on by a weak lvt pfet pull-up until the replica ran, failed the stress bench
+at ff_cold with 2.293 V (Vgs of XS5N and Vds of the bit-5 units, supply
+ramp, 269.95 ns). The pull-up only turned on near 0.9 V of supply, and the
+20 uA sink then pulled itrim from 0.93 to 0.19 V in about 70 ns, just as the
+DAC's units crossed threshold, and the units' drain nodes went to -1.02 V.
+A block run of the OTA, bias and DAC through the same ramp (schematic,
+ff_cold) gave -1.06 V. The withdrawn attempt of d09fa07 read 2.22 to 2.75 V
+on the same devices. With the same 20 uA sink switched on from the start of
+the ramp by a poly pull-up, the block run still took the drain nodes to
+-0.75 V (1.92 V across the units). The start-up sink is now a 0.42/4 um
+nfet_01v8_lvt, which draws itrim down over tens of nanoseconds.
+
+A full difference unit (20/4 um) as the hand-over device coupled the rise
+of rd2 onto the start node, 0.27 V above vdd in the block run at ff_cold,
+and with a pfet pull-up the stress bench read 0.273 and 0.294 V of forward
+bias at the pull-up's drain at ff_cold and ss_cold. A 100 fF MIM on the
+node held it under vdd but slowed its rise, so the sink did not act before
+the replica. The hand-over device is now a quarter unit (5/4 um) and the
+pull-up is 1 Mohm of poly (1000 um of res_high_po_0p35), which has no
+junction to the well and holds start at vdd from the first millivolts of
+the ramp. In the stress ramp start stays within 0.07 V of vdd, itrim sits
+0.35 V under vdd at ff_cold and 0.23 V at ss_cold before the replica takes
+over, and the DAC's drain nodes stay between 0 V and vdd (vdd minus a drain
+node at most 0.92 and 0.57 V). Once the replica runs, start sits within
+70 mV of vss and the sink leaks at most 16 pA (operating-point check at tt,
+ss_hot and ff_cold).
 
 2.10 The quiet OTA (design review R17)
 --------------------------------------
