@@ -177,7 +177,8 @@ low passives).
 
 Track lasts while clk is high and hold while it is low. The phase edges
 after the clk rising edge at tt are listed in the following table, as the
-model bench read them in the sign-off run at 5c390fe (extracted core). The
+model bench read them from the core and clock generator in the sign-off run at
+65fc71b (extracted core). The
 hold ends just after the next clk rising edge, and the next stage must take
 its sample before then.
 
@@ -189,16 +190,16 @@ its sample before then.
      - After clk rising
      - Source
    * - phi1e rising, track begins
-     - 1.12 ns
+     - 1.07 ns
      - extracted, tt
    * - phi1e falling, sampling instant
      - 25.50 ns
      - extracted, tt
    * - phi2 rising, hold begins
-     - 27.16 ns
+     - 27.17 ns
      - extracted, tt
    * - held output read, 0.2 ns before phi2 falls
-     - 50.11 ns
+     - 50.12 ns
      - extracted, tt
 
 The clock generator derives the phases from clk alone, and each switch
@@ -262,29 +263,24 @@ transient. The tables name the run that made each figure.
 
 .. include:: datasheet_results.rst
 
-The tables above come from the runs at 5c390fe, made with the OTA before its
-redesign for noise; the schematic-core and model runs have not been made
-again since, so the tables are not regenerated yet. With the quiet OTA
-(URBOS design notes, section 2.10) the sign-off run at ee94626, with the core
-extracted and the other blocks as schematics, reads an output noise of
-226.5, 239.1, 186.5 and 208.7 uV at tt, ss_hot, ss_cold and ff_cold against
-250 uV, and the README's results table gives every row of that run. In that
-run the row model_agreement misses at ss_hot (3.49 dB against 3 dB), the
-project's switch_stress row misses at ff_cold (1.9887 V against 1.98 V)
-from a start that the stress bench no longer judges (URBOS design notes,
-section 2.11; the bench alone now reads 1.9668 V there), and the stretch row for offset drift is not met. These items stand in
-signoff/pending with their reasons.
+The tables above come from the sign-off run at 65fc71b, with the core
+extracted and the other blocks as schematics, and from the model's long
+records made with that run's parameters. The core's schematic has not been
+run through every row since the faster booster. Every row is met at every
+corner except model_agreement (5.45, 6.43, 2.04 and 4.58 dB at tt, ss_hot,
+ss_cold and ff_cold against 3 dB), which stands in signoff/pending with the
+mechanism the model lacks (section 11).
 
 8. Typical performance
 ======================
 
 The figures below are drawn by doc/datasheet_plots.py from the outputs of
-the sign-off run at 5c390fe, with sh_core extracted and the other blocks as
+the sign-off run at 65fc71b, with sh_core extracted and the other blocks as
 schematics, except the sweep, which is a model figure.
 
 .. figure:: datasheet_spectrum.png
 
-   Spectrum of the 64 held samples at 9.0625 MHz, tt.
+   Spectrum of the 64 held samples at 9.0625 MHz at the worst corner.
 
 .. figure:: datasheet_settling.png
 
@@ -300,8 +296,8 @@ schematics, except the sweep, which is a model figure.
 
 .. figure:: datasheet_sweep.png
 
-   SFDR and SNDR of 4096-point records against input frequency and
-   amplitude, model figures.
+   SFDR with the noise off and SNDR with it on, of 4096-point records
+   against input frequency and amplitude, model figures.
 
 9. Offset trim
 ==============
@@ -405,22 +401,26 @@ with Cs/Ch, the feedback factor and the OTA's input against its output, and
 settles the output through a two-pole loop with slewing. A seeded Gaussian
 source adds the sampled noise.
 
-The model bench (urbos/model_fit.py, bench model of signoff/urbos.toml) fits
-every parameter at each corner from transistor runs that it makes itself:
-the loop bench (crossover and phase margin), the noise bench (noise estimate
-and feedback factor), and the whole circuit sampling rising and falling
-ramps through 13 input levels at the sampling edge (time constant against
-input, static transfer, OTA transfer over the output swing, clock windows and
-slew rate). It then runs the sfdr bench's record on the model and on the
-transistors. The specification's model_agreement row holds the two SFDRs
-within 3 dB at every corner, and the model's table in section 7 gives the
-result: 0.04 to 2.60 dB with the core extracted. Fitted and compared on the
-whole circuit with the core's schematic, the difference reads 1.51 to
-6.32 dB. The model has no term for the square of the input slope at the
-sampling edge or for the input during hold, two effects that runs of the
-whole circuit showed, and which of them sets the schematic core's larger
-difference was not separated. The model's figures and the long records of the long-record report
-are model figures.
+The model bench (urbos/model_fit.py, bench model of signoff/urbos.toml)
+takes each parameter from a block run at the corner it runs at: the input
+switch's lag against input from the on-resistance bench on the extracted
+core, the static transfer, the sampling-edge terms (including a term in the
+square of the input slope from the early switches' drop), the input during
+hold and the clock windows from the core and the clock generator on an
+ideal hold amplifier, and the OTA's transfer over its output swing,
+feedback factor, loop, slew and slow settling tail from the OTA, CMFB, bias
+and trim DAC on the core's capacitors with ideal switches. The whole
+circuit is run only for the comparison, the sfdr bench's record on the
+model and on the transistors, and the bench takes 453 to 494 s a corner.
+The specification's model_agreement row holds the two SFDRs within 3 dB at
+every corner. In the sign-off run at 65fc71b it reads 5.45, 6.43, 2.04 and
+4.58 dB at tt, ss_hot, ss_cold and ff_cold. At tt and ss_hot the whole
+circuit removes in hold part of the second-order charge that the sampling
+edge leaves, with a top-plate common mode that moves with the square of the
+input, which neither block fixture reproduces (URBOS design notes,
+section 5.9). The model's noise parameter holds the top plates' kT/C alone,
+so the long records' SNDR with noise on reads high. The model's figures and
+the long records of the long-record report are model figures.
 
 12. Layout
 ==========

@@ -176,8 +176,8 @@ def spectrum_plot(run):
     axes.set_ylim(floor, 10)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBc)")
-    axes.set_title(f"Held output spectrum at {corner}, the worst corner, {sfdr_post.SAMPLES} samples, "
-                   f"{INPUT_MHZ:g} MHz full-scale input", fontsize=10)
+    axes.set_title(f"Held output at {corner} (worst corner), {sfdr_post.SAMPLES} samples, "
+                   f"{INPUT_MHZ:g} MHz full scale", fontsize=10)
     axes.grid(alpha=0.3)
     return finish(fig, "datasheet_spectrum.png", run.label, run.source("sfdr"))
 

@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 def rows():
     """Every [[spec]] row of the configuration and its included limits."""
     found = []
-    for name in ("signoff/urbos.limits.toml", "signoff/common/urbos_benches.toml"):
+    for name in ("signoff/urbos.limits.toml", "signoff/common/urbos_benches.toml",
+                 "signoff/common/urbos_timing.toml"):
         with open(ROOT / name, "rb") as handle:
             found += tomllib.load(handle).get("spec", [])
     return found
@@ -97,7 +98,7 @@ def main(argv):
         picked = worst(row, values)
         source = ", ".join(sorted({netlist for *_, netlist in measured.get(row["name"], [])})) or "-"
         if row["figure"].startswith("model.") and source != "-":
-            source = f"model figure, fitted from and compared with the whole circuit ({source})"
+            source = f"model figure, parameters from block runs, compared with the whole circuit ({source})"
         value, where = (f"{picked[1]:.4g}", picked[0]) if picked else ("-", "-")
         print(f"| {row['name']} | {limit_text(row)} {row.get('unit', '')} | {value} | {where} | "
               f"{status(row, picked[1] if picked else None)} | {source} | {label} |")

@@ -42,43 +42,48 @@ its last column.
 
 | Row | Limit | Worst | Corner | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typical | at most 16 mV | 1.793 | tt | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| function | at most 16 mV | 2.093 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| settling | at most 0.75 mV | 0.0811 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| sfdr | at least 64 dB | 79.3 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| sfdr_stretch | at least 70 dB | 79.3 | ss_cold | stretch, met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| noise | at most 250 uV | 239.1 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| offset_trimmed | at most 1 mV | 0.526 | tt sample 13 | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| offset_untrimmed | reported mV | 11.95 | tt sample 17 | reported | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| offset_drift | at most 1.5 mV | 2.547 | tt sample 10 | stretch, not met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| trim_range | at least 4 codes | 16 | tt sample 17 | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| gain_error | at least -0.5, at most 0.5 % | -0.1049 | tt sample 13 | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| phase_margin | at least 55 deg | 68.51 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| cm_phase_margin | at least 45 deg | 95.89 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| startup | at most 16 mV | 5.329 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| power | at most 6.5 mW | 4.2 | tt | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| model_agreement | at most 3 dB | 3.492 | ss_hot | not met | model figure, fitted from and compared with the whole circuit (extracted sh_core, other blocks schematic) | signoff run at ee94626 |
-| x_common_mode | at most 100 mV | 59.1 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| output_common_mode | at most 30 mV | 11.23 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| switch_stress | at most 1.98 V | 1.989 | ff_cold | not met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| cm_gain_margin | at least 10 dB | 31.9 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
-| trim_end_phase_margin | at least 55 deg | 69.44 | tt code=0 | met | extracted sh_core, other blocks schematic | signoff run at ee94626 |
+| function_typical | at most 16 mV | 1.17 | tt | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| function | at most 16 mV | 1.517 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| settling | at most 0.75 mV | 0.0341 | tt | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| sfdr | at least 64 dB | 77.57 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| sfdr_stretch | at least 70 dB | 77.57 | ss_cold | stretch, met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| noise | at most 250 uV | 237.9 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| offset_trimmed | at most 1 mV | 0.5025 | tt sample 6 | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| offset_untrimmed | reported mV | 11.31 | tt sample 4 | reported | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| offset_drift | at most 1.5 mV | 1.146 | tt sample 10 | stretch, met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| trim_range | at least 4 codes | 17 | tt sample 4 | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| gain_error | at least -0.5, at most 0.5 % | -0.1087 | tt sample 5 | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| phase_margin | at least 55 deg | 68.63 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| cm_phase_margin | at least 45 deg | 95.65 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| startup | at most 16 mV | 5.159 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| power | at most 6.5 mW | 4.351 | tt | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| model_agreement | at most 3 dB | 6.434 | ss_hot | not met | model figure, parameters from block runs, compared with the whole circuit (extracted sh_core, other blocks schematic) | signoff run at 65fc71b |
+| x_common_mode | at most 100 mV | 73.05 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| output_common_mode | at most 30 mV | 11.14 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| switch_stress | at most 1.98 V | 1.967 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| junction_forward_bias | at most 0.4 V | 0.3848 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| cm_gain_margin | at least 10 dB | 31.9 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| trim_end_phase_margin | at least 55 deg | 69.53 | tt code=0 | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| clock_gap_min | at least 0.4 ns | 0.4927 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| clock_gap_max | at most 1.2 ns | 1.111 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| early_phase_lead | at least 0.3 ns | 0.7745 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| hold_window | at least 22 ns | 22.34 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| boosted_gate_settling | at most 1 mV | 0.221 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| phi2_fall_after_clk | reported ns | 0.4171 | ss_hot | reported | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
 
-The rows switch_stress, x_common_mode, output_common_mode, cm_gain_margin
-and trim_end_phase_margin are the project's own. The datasheet (doc/datasheet.rst)
-gives the same rows with the core's schematic and the model's figures. Rows that are not met stand in
-signoff/pending with their figure and reason, so the run ends in SIGNOFF
-OPEN, not PASS. The noise row is met at every corner since the OTA's
-redesign for noise (URBOS design notes, section 2.10): 226.5, 239.1, 186.5 and
-208.7 uV at tt, ss_hot, ss_cold and ff_cold in the run named in the table,
-against 250 uV; the aim of 225 uV at the worst corner is not reached. The
-model_agreement row misses at ss_hot after that redesign and stands in
-signoff/pending. The switch_stress row missed at ff_cold in that run because
-the stress bench judged its DC case from the operating point, where the
-common-mode loop has not settled; it now judges the DC and sine cases after
-eight periods (URBOS design notes, section 2.11), and `signoff sim` of the
-stress bench alone, core extracted, reads 1.9668 V at ff_cold and 1.8750 V
-at tt.
+The rows switch_stress, junction_forward_bias, x_common_mode,
+output_common_mode, cm_gain_margin, trim_end_phase_margin and the timing
+rows (clock_gap_min to phi2_fall_after_clk) are the project's own. The
+datasheet (doc/datasheet.rst) gives the same rows with the model's figures.
+Rows that are not met stand in signoff/pending with their figure and
+reason, so the run ends in SIGNOFF OPEN, not PASS. Every row is met at every
+corner and sample except model_agreement, which reads 5.45, 6.43, 2.04 and
+4.58 dB at tt, ss_hot, ss_cold and ff_cold against 3 dB since the model
+takes its parameters from block runs (section 5). The noise row reads
+226.1, 237.9, 185.1 and 208.6 uV against 250 uV, and the aim of 225 uV at
+the worst corner is not reached. The stretch row offset_drift is met
+(1.146 mV at worst) since the trim unit comes from a replica of the input
+stage (URBOS design notes, section 2.9).
 
 The sfdr bench also prints the CPU time of one clock period of the whole
 circuit (cpu_s_per_period). In the clean-clone CI run of b6ae976, with the
@@ -137,35 +142,45 @@ with Cs/Ch, the feedback factor and the OTA's transfer over its output, and
 settles through a two-pole loop with slewing. A seeded source adds the
 sampled noise. tests/test_model.py checks it against closed forms.
 
-The model bench (urbos/model_fit.py, bench model in the configuration) fits
-the parameters at each corner from its own transistor runs (the loop and
-noise benches, and ramps through 13 input levels at the sampling edge),
-runs the sfdr bench's record on the model and on the whole circuit, and
-prints both SFDRs and their difference. The following table gives the run at
-5c390fe, with sh_core extracted. These are model figures beside the
+The model bench (urbos/model_fit.py, bench model in the configuration)
+takes each parameter from a block run at its corner: the input switch's lag
+against input from the on-resistance bench (benches/sh_core_ron.sp), the
+static transfer, the sampling-edge terms, the input during hold and the
+clock windows from the core and the clock generator on an ideal hold
+amplifier (benches/model_core.sp), and the OTA's transfer over its output,
+feedback factor, loop, slew and slow tail from the OTA, CMFB, bias and trim
+DAC on the core's capacitors with ideal switches (benches/model_ota.sp). The
+whole circuit is run only for the comparison, the sfdr bench's record on the
+model and on the transistors. The following table gives the sign-off run at
+65fc71b, with sh_core extracted. These are model figures beside the
 transistors' SFDR.
 
-| Corner | Transistors | Model | Difference | Fitted crossover |
-|---|---|---|---|---|
-| tt | 93.08 dB | 91.33 dB | 1.75 dB | 96.55 MHz |
-| ss_hot | 79.65 dB | 79.69 dB | 0.04 dB | 79.76 MHz |
-| ss_cold | 78.97 dB | 81.56 dB | 2.60 dB | 125.23 MHz |
-| ff_cold | 90.21 dB | 91.30 dB | 1.09 dB | 121.85 MHz |
+| Corner | Transistors | Model | Difference | OTA crossover | Bench wall time |
+|---|---|---|---|---|---|
+| tt | 93.08 dB | 87.63 dB | 5.45 dB | 56.44 MHz | 453 s |
+| ss_hot | 86.78 dB | 80.35 dB | 6.43 dB | 44.29 MHz | 477 s |
+| ss_cold | 77.57 dB | 79.61 dB | 2.04 dB | 60.49 MHz | 455 s |
+| ff_cold | 91.71 dB | 96.30 dB | 4.58 dB | 71.92 MHz | 494 s |
 
-With the core's schematic in place of its layout (`make schematic`, run at
-5c390fe), the difference reads 1.51 to 6.32 dB and misses 3 dB at tt, ss_hot
-and ss_cold. The model has no term for the square of the input slope at the
-sampling edge or for the input during hold (URBOS design notes, section 5),
-and which of them sets the larger difference on the schematic core was not
-separated. That miss stands in signoff/pending.
+The row misses at tt, ss_hot and ff_cold. The whole circuit removes in hold part of
+the second-order charge that the sampling edge leaves on the plates, with a
+top-plate common mode that moves with the square of the input, and neither
+block fixture reproduces it, because each replaces the other half by an
+ideal part (URBOS design notes, section 5.9). At ff_cold the model reads
+4.6 dB above the transistors, and what it lacks there was not separated.
+The miss stands in signoff/pending. With the core's schematic the bench (signoff sim on the
+tree of 94254d5 with the new bench) read 4.58, 5.12, 0.75 and 1.60 dB at
+tt, ss_hot, ss_cold and ff_cold. The model's noise parameter now holds the
+top plates' kT/C alone, so the long records with noise on under-count the
+noise.
 
 `make records` runs the 4096-point spectra and the input-frequency and
 amplitude sweeps on the model with the parameters of the last whole sign-off
 run, and doc/long_records.rst records them (model figures). `make
 fault-model` runs the model bench at tt with the planted Miller fault below.
-At 5c390fe it fitted a crossover of 53.22 MHz in place of 96.55 MHz and a
-phase margin of 91.7 degrees, and the model's SFDR fell from 91.33 to 83.29
-dB while the transistors' fell from 93.08 to 79.67 dB.
+On 65fc71b the OTA block run then gave a crossover of 27.91 MHz and a slew
+rate of 83.9 V/us, and the model's SFDR fell to 52.15 dB while the
+transistors' fell to 55.08 dB, 2.94 dB apart.
 
 ## 6 Building and testing
 
@@ -209,7 +224,7 @@ longer does (62.0 to 64.4 degrees in the run at ee94626), so it stands in
 signoff/pending as a listed miss. Also in signoff/urbos.toml both Miller
 capacitors are drawn at twice their width, and the row settling must fail
 (7.6 to 62.0 mV at every corner in the run at ee94626). The same fault
-moves the model's fitted parameters and SFDR (section 5). In signoff/sh_core.toml one array
+moves the model's parameters and SFDR (section 5). In signoff/sh_core.toml one array
 unit's top plate is left off its X finger, the layout is drawn again, and
 LVS must fail.
 
