@@ -552,6 +552,11 @@ node at most 0.92 and 0.57 V). Once the replica runs, start sits within
 70 mV of vss and the sink leaks at most 16 pA (operating-point check at tt,
 ss_hot and ff_cold).
 
+With the faster booster in place as well, the sign-off run at 65fc71b read
+a drift of 1.146 mV at worst over the 20 samples, so the stretch row is
+met; the untrimmed offset reached 11.31 mV, the residual 0.503 mV and the
+trim range 17 codes.
+
 2.10 The quiet OTA (design review R17)
 --------------------------------------
 
@@ -888,6 +893,12 @@ row stays listed with this mechanism. A memory term from the OTA run was
 tried and withdrawn, because at ss_cold every hold at -0.8 V read 150 uV off
 the long hold whatever preceded it, and the fitted term moved ss_cold by
 2.3 dB.
+
+In the sign-off run at 65fc71b, with the faster booster and the replica
+trim unit, the bench read 5.45, 6.43, 2.04 and 4.58 dB at tt, ss_hot,
+ss_cold and ff_cold, in 453 to 494 s a corner. At ff_cold the model reads
+96.30 dB against the transistors' 91.71 dB, and what it lacks there was not
+separated.
 
 The model's noise parameter now holds the top plates' kT/C alone (138 uV at
 tt), because the OTA's noise came from the whole-circuit noise bench. Until
