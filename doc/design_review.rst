@@ -176,9 +176,9 @@ built yet and stands in signoff/pending.
        transfer, loop, slew and slow tail from the OTA on ideal switches;
        the whole circuit only for the comparison (URBOS design notes,
        section 5.9).
-     - row model_agreement at every corner; it misses at tt and ss_hot and
-       stands in signoff/pending with the hold-phase mechanism the blocks
-       lack
+     - row model_agreement at every corner; it misses at tt, ss_hot and
+       ff_cold in the sign-off run at 65fc71b and stands in signoff/pending
+       with the hold-phase mechanism the blocks lack
    * - R19
      - Every corner, supply ramp: XMCH's p+ at vdd sits 0.78 to 1.0 V above
        its n-well in all four boosters.
