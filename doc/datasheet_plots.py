@@ -371,7 +371,7 @@ def sweeps(folder, kind):
 def held_constant(found, column, scale, unit):
     """' at VALUE UNIT' when every point of every corner shares one value."""
     values = np.unique(np.concatenate([points[:, column] for points in found.values()]))
-    return f" at {values[0] * scale:g} {unit}" if values.size == 1 else ""
+    return f" at {values[0] * scale:.4g} {unit}" if values.size == 1 else ""
 
 
 def sweep_plot(run_label, folder, limit):
@@ -385,9 +385,9 @@ def sweep_plot(run_label, folder, limit):
 
     fig, (left, right) = figure(1, 2, sharey=True)
     panels = ((left, frequency, 0, 1e-6, "input frequency (MHz)",
-               "Model against frequency" + held_constant(frequency, 1, 1.0, "V")),
+               "Against frequency" + held_constant(frequency, 1, 1.0, "V")),
               (right, amplitude, 1, 1.0, "amplitude (V)",
-               "Model against amplitude" + held_constant(amplitude, 0, 1e-6, "MHz")))
+               "Against amplitude" + held_constant(amplitude, 0, 1e-6, "MHz")))
     for axes, found, column, scale, unit, title in panels:
         for corner in (name for name in corners if name in found):
             points = found[corner][np.argsort(found[corner][:, column])]
@@ -401,7 +401,7 @@ def sweep_plot(run_label, folder, limit):
         axes.set_xlabel(unit)
         axes.set_title(title, fontsize=10)
         axes.grid(alpha=0.3)
-        axes.legend(fontsize=7, ncol=2)
+    left.legend(fontsize=6, ncol=2, loc="lower left")
     left.set_ylabel("SFDR, SNDR (dB)")
     return finish(fig, "datasheet_sweep.png", run_label, f"real-number model figures from {folder}")
 

@@ -124,7 +124,7 @@ def transistor_table(folder, run):
 
 def model_table(extracted, schematic, folder_records, run, schematic_run):
     figures = model_figures(extracted)
-    against_schematic = model_figures(schematic)
+    against_schematic = model_figures(schematic) if schematic else None
     long = records(folder_records)
     body = []
 
@@ -136,11 +136,12 @@ def model_table(extracted, schematic, folder_records, run, schematic_run):
     body.append(["Difference between the model's SFDR and the transistors' on the sfdr bench's record",
                  "four corners, 9.0625 MHz, 64 samples", "at most 3 dB", f"{value:.3g} dB", corner,
                  "met" if value <= 3 else "not met", run])
-    corner = max(CORNERS, key=lambda item: against_schematic[item]["sfdr_error_db"])
-    value = against_schematic[corner]["sfdr_error_db"]
-    body.append(["The same difference with the core's schematic, parameters fitted on that circuit",
-                 "four corners, 9.0625 MHz, 64 samples", "at most 3 dB", f"{value:.3g} dB", corner,
-                 "met" if value <= 3 else "not met", schematic_run])
+    if against_schematic:
+        corner = max(CORNERS, key=lambda item: against_schematic[item]["sfdr_error_db"])
+        value = against_schematic[corner]["sfdr_error_db"]
+        body.append(["The same difference with the core's schematic, parameters from its block runs",
+                     "four corners, 9.0625 MHz, 64 samples", "at most 3 dB", f"{value:.3g} dB", corner,
+                     "met" if value <= 3 else "not met", schematic_run])
     value, corner = worst_of("model_sfdr_db", min)
     body.append(["Model SFDR on the sfdr bench's record, noise off", "four corners, 9.0625 MHz, 64 samples",
                  "at least 64 dB", f"{value:.4g} dB", corner, "met" if value >= 64 else "not met", run])
@@ -156,12 +157,12 @@ def model_table(extracted, schematic, folder_records, run, schematic_run):
                  f"long records, {run}"])
     corner = min(CORNERS, key=lambda item: float(long[item][0]["sndr_db"]))
     value = float(long[corner][0]["sndr_db"])
-    body.append(["SNDR of a 4096-point record, noise from the noise bench's estimate",
+    body.append(["SNDR of a 4096-point record, noise from the model's noise parameter (top-plate kT/C only)",
                  "four corners, 9.0674 MHz, 0.75 V", "reported", f"{value:.4g} dB", corner, "reported",
                  f"long records, {run}"])
-    worst_sweep = min(((float(point["sfdr_db"]), float(point["frequency_hz"]), corner)
+    worst_sweep = min(((float(point["sfdr_noise_off_db"]), float(point["frequency_hz"]), corner)
                        for corner in CORNERS for point in long[corner][1]))
-    body.append(["SFDR against input frequency, noise on", "four corners, 0.5 to 9.95 MHz, 0.75 V",
+    body.append(["SFDR against input frequency, noise off", "four corners, 0.5 to 9.95 MHz, 0.75 V",
                  "at least 64 dB", f"{worst_sweep[0]:.4g} dB at {worst_sweep[1] / 1e6:.2f} MHz", worst_sweep[2],
                  "met" if worst_sweep[0] >= 64 else "not met", f"long records, {run}"])
     return list_table(["Parameter", "Conditions", "Limit", "Worst", "Corner", "Status", "Run"], body,
@@ -175,7 +176,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--revision", required=True)
     parser.add_argument("--extracted", default=str(ROOT / "build" / "signoff" / "urbos"))
-    parser.add_argument("--schematic", default=str(ROOT / "build" / "signoff" / "urbos_schematic"))
+    parser.add_argument("--schematic", default=str(ROOT / "build" / "signoff" / "urbos_schematic"),
+                        help='folder of `make schematic`, or "none" where that run was not made')
     parser.add_argument("--records", default=str(ROOT / "build" / "model" / "records"))
     args = parser.parse_args()
 
@@ -183,8 +185,10 @@ def main():
     schematic_run = f"schematic run at {args.revision}"
     try:
         extracted = transistor_table(args.extracted, extracted_run)
-        schematic = transistor_table(args.schematic, schematic_run)
-        model = model_table(args.extracted, args.schematic, args.records, extracted_run, schematic_run)
+        with_schematic = args.schematic != "none"
+        schematic = transistor_table(args.schematic, schematic_run) if with_schematic else None
+        model = model_table(args.extracted, args.schematic if with_schematic else None, args.records,
+                            extracted_run, schematic_run)
     except (TableError, KeyError, ValueError) as error:
         sys.stderr.write(f"datasheet_tables: {error}\n")
         return 1
@@ -196,12 +200,16 @@ def main():
           "layout and the other blocks as schematics (`signoff run signoff/urbos.toml`).\n")
     print(extracted)
     print("Schematic core\n--------------\n")
-    print("The following table gives the same rows with the core's schematic "
-          "(`make schematic`).\n")
-    print(schematic)
+    if schematic:
+        print("The following table gives the same rows with the core's schematic "
+              "(`make schematic`).\n")
+        print(schematic)
+    else:
+        print(f"The core's schematic (`make schematic`) was not run at {args.revision}, so no table "
+              "with it is given here.\n")
     print("Model\n-----\n")
     print("The following table gives the real-number model's figures, with parameters that the "
-          "model bench fitted at each corner in the extracted run, and the long records made from "
+          "model bench took from block runs at each corner in the extracted run, and the long records made from "
           "those parameters (`make records`). These are model figures.\n")
     print(model)
     return 0

@@ -295,8 +295,11 @@ coverage.
      - read against the runs they cite
    * - Second review: the spectrum plot is at tt only and the sweep plot has
        no limit line; the long records' SFDR is set by the model's noise
-     - not covered yet
-     - signoff/pending review_datasheet_plots
+     - the spectrum is drawn at the corner of the lowest SFDR, the sweep
+       plot carries the SFDR limit, and the sweeps give SFDR with the noise
+       off and SNDR with it on
+     - doc/datasheet_plots.py and urbos/long_records.py, plots of the
+       sign-off run at 65fc71b
    * - Second review: a user cannot integrate from the datasheet alone (no
        absolute maximum ratings, timing table or diagram, pin loads, trim
        coding, power-up sequence or views)
