@@ -22,8 +22,9 @@ CS = 1e-12
 CURRENT_RANGE = (0.8, 1.3)
 
 
-def main():
-    traces = rawfile.read(record.run_folder() / "ron.raw", ["v(vin)", "v(xdut.bp_p)", "i(vmeas)"])
+def ramp_drops(traces):
+    """Drops across the switch and its currents at the upward and downward
+    crossings of every level, checked against twice Cs times the slope."""
     time = traces["time"]
     drops, currents = [], []
     for offset in CROSSINGS:
@@ -38,6 +39,13 @@ def main():
     ratio = swing / (2 * CS * SLOPE)
     if np.any(ratio < CURRENT_RANGE[0]) or np.any(ratio > CURRENT_RANGE[1]):
         raise measure.MeasurementError(f"ramp current swings {swing * 1e6} uA are not twice Cs times the slope")
+    return drops, currents
+
+
+def main():
+    traces = rawfile.read(record.run_folder() / "ron.raw", ["v(vin)", "v(xdut.bp_p)", "i(vmeas)"])
+    drops, currents = ramp_drops(traces)
+    swing = currents[0] - currents[1]
     rising, falling = drops[0] / currents[0], drops[1] / currents[1]
     ron = (drops[0] - drops[1]) / swing
 

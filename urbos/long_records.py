@@ -204,13 +204,12 @@ def corner_records(corner, files, out, step, folder):
     # take SFDR from the quiet record and SNDR from the noisy one.
     def point(cycles, amplitude):
         quiet = held_record(files["noise_off"], cycles, amplitude, step, folder)
-        samples = held_record(files["noise_on"], cycles, amplitude, step, folder)
-        return float(sfdr_db(quiet, cycles)), float(sndr_db(samples, cycles)), samples
+        noisy = held_record(files["noise_on"], cycles, amplitude, step, folder)
+        return float(sfdr_db(quiet, cycles)), float(sndr_db(noisy, cycles)), quiet, noisy
 
     # main spectrum
-    quiet = held_record(files["noise_off"], main_bin, FULL_SCALE, step, folder)
-    noisy = held_record(files["noise_on"], main_bin, FULL_SCALE, step, folder)
-    main = (float(sfdr_db(quiet, main_bin)), float(sndr_db(noisy, main_bin)), noisy)
+    main = point(main_bin, FULL_SCALE)
+    quiet, noisy = main[2], main[3]
     summary = {
         "bin": main_bin,
         "frequency_hz": main_bin * width,
@@ -218,7 +217,7 @@ def corner_records(corner, files, out, step, folder):
         "step_s": step,
         "seed": int(noise["seed"]),
         "noise_rms_v": noise["noise_rms"],
-        "sfdr_noise_off_db": sfdr_db(quiet, main_bin),
+        "sfdr_noise_off_db": main[0],
         "thd_noise_off_db": thd_db(quiet, main_bin),
         "sndr_noise_off_db": sndr_db(quiet, main_bin),
         "sfdr_db": float(sfdr_db(noisy, main_bin)),
@@ -228,19 +227,19 @@ def corner_records(corner, files, out, step, folder):
     write_csv(out / f"{corner}_summary.csv", SUMMARY_HEADER, summary.items())
     write_csv(out / f"{corner}_spectrum.csv", SPECTRUM_HEADER,
               [(index, index * width, float(off), float(on))
-               for index, (off, on) in enumerate(zip(dbfs(quiet), dbfs(main[2])))])
+               for index, (off, on) in enumerate(zip(dbfs(quiet), dbfs(noisy)))])
 
     # input frequency
     frequency_rows = []
     for cycles in sweep_bins(main_bin):
-        sfdr, sndr, _ = main if cycles == main_bin else point(cycles, FULL_SCALE)
+        sfdr, sndr, *_ = main if cycles == main_bin else point(cycles, FULL_SCALE)
         frequency_rows.append((cycles * width, FULL_SCALE, sfdr, sndr))
     write_csv(out / f"{corner}_frequency.csv", FREQUENCY_HEADER, frequency_rows)
 
     # amplitude
     amplitude_rows = []
     for amplitude in amplitudes():
-        sfdr, sndr, _ = main if amplitude == FULL_SCALE else point(main_bin, amplitude)
+        sfdr, sndr, *_ = main if amplitude == FULL_SCALE else point(main_bin, amplitude)
         amplitude_rows.append((main_bin * width, amplitude, sfdr, sndr))
     write_csv(out / f"{corner}_amplitude.csv", FREQUENCY_HEADER, amplitude_rows)
     return summary, frequency_rows, amplitude_rows

@@ -170,20 +170,13 @@ def ron_fit(where):
 
 
 def ron_lag(traces, name):
-    time = traces["time"]
-    levels = np.array(sh_core_ron_post.LEVELS)
-    drops, currents = [], []
-    for offset in sh_core_ron_post.CROSSINGS:
-        instants = sh_core_ron_post.PERIOD * (np.arange(levels.size) + 1) + offset
-        drops.append(measure.value_at(time, traces["v(vin)"] - traces["v(xdut.bp_p)"], instants))
-        currents.append(-measure.value_at(time, traces["i(vmeas)"], instants))
+    try:
+        drops, currents = sh_core_ron_post.ramp_drops(traces)
+    except measure.MeasurementError as error:
+        raise FitError(f"{name}: {error}") from error
     swing = currents[0] - currents[1]
-    ratio = swing / (2 * sh_core_ron_post.CS * sh_core_ron_post.SLOPE)
-    low, high = sh_core_ron_post.CURRENT_RANGE
-    if np.any(ratio < low) or np.any(ratio > high):
-        raise FitError(f"{name}: ramp current swings {swing * 1e6} uA are not twice Cs times the slope")
     lag = (drops[0] - drops[1]) / (2 * sh_core_ron_post.SLOPE)
-    return {"levels": levels, "lag": lag, "ohms": (drops[0] - drops[1]) / swing,
+    return {"levels": np.array(sh_core_ron_post.LEVELS), "lag": lag, "ohms": (drops[0] - drops[1]) / swing,
             "cs": float(np.mean(swing / (2 * sh_core_ron_post.SLOPE)))}
 
 
