@@ -62,11 +62,12 @@ Vdc_cm   dc_cm 0        0.4
 * Each boosted gate holds its level by charge alone. A transient through the
 * IP's clock generator reads it at the end of its phase in the second and
 * third periods, and its source then holds it there for the static runs.
-* The input gates leak about 3 nA at ss_hot through the booster's well
-* switch, so the feeds drop from 1 Gohm to 100 kohm after the pre-run to
-* hold each gate within 1 mV of its level. A gate
-* that its own booster pulls down overrides its feed, so one set serves both
-* phases.
+* The input gates leak through the booster's well switch, about 3 nA at
+* ss_hot and 110 nA at ff and 85 C, so the feeds drop from 1 Gohm to
+* 100 kohm after the pre-run, and in each static run the feed of every
+* driven gate is raised by its leakage drop until the gate sits at its
+* pre-run level. A gate that its own booster pulls down overrides its feed,
+* so one set serves both phases.
 Vgate_sh   gate_sh   0 dc 0
 Vgate_in_p gate_in_p 0 dc 0
 Vgate_in_n gate_in_n 0 dc 0
@@ -110,6 +111,10 @@ meas tran grs_level   find v(xdut.xfront.xcore.grs)   at=125n
 meas tran gsh_level   find v(xdut.xfront.xcore.gsh)   at=148n
 
 * hold the gates there
+set gin_p_target = $&gin_p_level
+set gin_n_target = $&gin_n_level
+set grs_target   = $&grs_level
+set gsh_target   = $&gsh_level
 alter vgate_in_p dc = $&gin_p_level
 alter vgate_in_n dc = $&gin_n_level
 alter vgate_rs   dc = $&grs_level
@@ -139,16 +144,21 @@ delete all
 * ----------------------------------------------------------------------------
 * Hold (clk low)
 * ----------------------------------------------------------------------------
-* trim the cmc path until the outputs sit at vcm
+* trim the cmc path until the outputs sit at vcm, and the short's feed
+* until its gate sits at its pre-run level
 op
 let level = 2 * v(xdut.xfront.vbcm) - v(vcm)
 alter vdc_cm dc = $&level
 op
 let level = 2 * v(xdut.cmc) - v(vcm)
 alter vdc_cm dc = $&level
+let feed = @vgate_sh[dc] + $gsh_target - v(xdut.xfront.xcore.gsh)
+alter vgate_sh dc = $&feed
 op
 let level = 2 * v(xdut.cmc) - v(vcm)
 alter vdc_cm dc = $&level
+let feed = @vgate_sh[dc] + $gsh_target - v(xdut.xfront.xcore.gsh)
+alter vgate_sh dc = $&feed
 op
 let supply = v(vsupply)
 set clock_high = $&supply
@@ -167,13 +177,26 @@ write noise_hold.txt
 * ----------------------------------------------------------------------------
 alter vtrack dc = $clock_high
 
-* trim the cmc path until the outputs sit at vcm
+* trim the cmc path until the outputs sit at vcm, and the feeds of the
+* input and reset gates until they sit at their pre-run levels
 op
 let level = 2 * v(xdut.cmc) - v(vcm)
 alter vdc_cm dc = $&level
+let feed = @vgate_in_p[dc] + $gin_p_target - v(xdut.xfront.xcore.gin_p)
+alter vgate_in_p dc = $&feed
+let feed = @vgate_in_n[dc] + $gin_n_target - v(xdut.xfront.xcore.gin_n)
+alter vgate_in_n dc = $&feed
+let feed = @vgate_rs[dc] + $grs_target - v(xdut.xfront.xcore.grs)
+alter vgate_rs dc = $&feed
 op
 let level = 2 * v(xdut.cmc) - v(vcm)
 alter vdc_cm dc = $&level
+let feed = @vgate_in_p[dc] + $gin_p_target - v(xdut.xfront.xcore.gin_p)
+alter vgate_in_p dc = $&feed
+let feed = @vgate_in_n[dc] + $gin_n_target - v(xdut.xfront.xcore.gin_n)
+alter vgate_in_n dc = $&feed
+let feed = @vgate_rs[dc] + $grs_target - v(xdut.xfront.xcore.grs)
+alter vgate_rs dc = $&feed
 op
 write noise_track_op.txt v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(vcm) v(vicm)
 +     v(xdut.xfront.xcore.gin_p) v(xdut.xfront.xcore.gin_n) v(xdut.xfront.xcore.grs)
