@@ -16,23 +16,32 @@ XDP vbp  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 XDC vbcm vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ copy of XDP, vbcm at vbp
 
 * pmos cascode gate
-* A fixed level serves, because the pair and its cascodes are both
-* pfet_01v8_lvt and their |VGS| move together. The OTA's degenerated loads
-* raise firstp, so vbc sits at 0.175 V: the loop bench's operating point
-* leaves the pair 0.04 to 0.14 V and the cascode 0.03 to 0.22 V over
-* saturation at the four corners, least at ss_hot for both. At ff and
-* 85 C the pair's |VGS| falls to 0.48 V and the cascode drops into triode,
-* which costs the loop about 13 dB of DC gain (URBOS crossings, section 4).
-* The cascode gates take several pF from the pair's drains, so vbc is
-* driven stiffly and held by XCC, or it dips below vss at a phase change.
-XPC1 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ copy of XDP, six give 120 uA into XRC
-XPC2 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
-XPC3 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
-XPC4 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
-XPC5 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
-XPC6 vbc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XPC1
-XRC vbc  vss  vss sky130_fd_pr__res_high_po_0p35 l=0.5                                          $ 1460 ohm, vbc 0.175 V at tt
-XCC vbc  vss  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47                                        $ 2 pF, kick 0.76 of the cascode step, recovery 12 ns
+* The pair needs its drains under vicm + |Vth| and the cascode needs them
+* above firstp + Vdsat, and with the pair's bulk on vdd that window sits
+* near 0.31 V at every corner (0.28 to 0.35 V at ff and 85 C, where it is
+* narrowest). A mirror current into poly fell with the low resistor corner
+* just where the window rose, so vbc is a ratio of like units of the
+* supply, free of the poly's corner and temperature coefficient. The cascode
+* gates take several pF from the pair's drains, so the divider's 1.48 kohm
+* source is held by XCC, or vbc dips below vss at a phase change.
+XRT0  vdd   vt1   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ unit of 600 ohm, 17 in series draw 177 uA at 1.8 V
+XRT1  vt1   vt2   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRT2  vt2   vt3   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRT3  vt3   vt4   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRT4  vt4   vt5   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRT5  vt5   vt6   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRT6  vt6   vt7   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRT7  vt7   vt8   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRT8  vt8   vt9   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRT9  vt9   vt10  vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRT10 vt10  vt11  vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRT11 vt11  vt12  vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRT12 vt12  vt13  vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRT13 vt13  vbc   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0, fourteen units from vdd
+XRB0  vbc   vb1   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0, three units to vss: vbc at 3/17 of vdd
+XRB1  vb1   vb2   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XRB2  vb2   vss   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
+XCC   vbc   vss   sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47                                        $ 2 pF, kick 0.76 of the cascode step, recovery 12 ns
 
 * trim reference
 * A 1/12 replica of the OTA's input stage runs at the pair's density with
@@ -43,8 +52,8 @@ XTR0  rtail vbp   vdd   vdd   sky130_fd_pr__pfet_01v8        w=8     l=0.5  ad=2
 XTR1  rtail vbp   vdd   vdd   sky130_fd_pr__pfet_01v8        w=8     l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as XTR0
 XTR2  rtail vbp   vdd   vdd   sky130_fd_pr__pfet_01v8        w=8     l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as XTR0
 XTR3  rtail vbp   vdd   vdd   sky130_fd_pr__pfet_01v8        w=8     l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as XTR0
-XPR1  rp1   vg1   rtail rtail sky130_fd_pr__pfet_01v8_lvt    w=13.33 l=0.5  ad=3.866 as=3.866 pd=27.24 ps=27.24  $ ota XP1 scaled by 1/12, same density
-XPR2  rp2   vg2   rtail rtail sky130_fd_pr__pfet_01v8_lvt    w=13.33 l=0.5  ad=3.866 as=3.866 pd=27.24 ps=27.24  $ matches XPR1
+XPR1  rp1   vg1   rtail vdd   sky130_fd_pr__pfet_01v8_lvt    w=13.33 l=0.5  ad=3.866 as=3.866 pd=27.24 ps=27.24  $ ota XP1 scaled by 1/12, same density and bulk
+XPR2  rp2   vg2   rtail vdd   sky130_fd_pr__pfet_01v8_lvt    w=13.33 l=0.5  ad=3.866 as=3.866 pd=27.24 ps=27.24  $ matches XPR1
 XCR1  rd1   vbc   rp1   rtail sky130_fd_pr__pfet_01v8_lvt    w=56.67 l=0.75 ad=16.43 as=16.43 pd=113.9 ps=113.9  $ ota XC1 scaled by 1/12 on the OTA's vbc
 XCR2  rd2   vbc   rp2   rtail sky130_fd_pr__pfet_01v8_lvt    w=56.67 l=0.75 ad=16.43 as=16.43 pd=113.9 ps=113.9  $ matches XCR1
 

@@ -6,9 +6,13 @@
 .subckt ota inp inn outp outn cmc firstn firstp phi1 phi1b vbp vbc vdd vss
 
 * tail and input pair
-XT    tail   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=384 l=0.5 ad=111.4 as=111.4 pd=768.6 ps=768.6  $ 48 units of 20 uA, gm1 3.39 mS at ss_hot
-XP1   cpp    inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6  $ 1.72 mV rms, Cgg 379 fF at ss_hot
-XP2   cpn    inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6  $ matches XP1
+* The pair's bulk is on vdd. At ff and 85 C its |Vth| falls to 0.21 V with
+* the bulk on the tail, and the pair and cascode then share 0.39 V, less
+* than their two saturation voltages. The body effect adds 0.18 V there and
+* least where the tail sits highest (0.08 V at ss, -40 C).
+XT    tail   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=384 l=0.5 ad=111.4 as=111.4 pd=768.6 ps=768.6  $ 48 units of 20 uA, gm1 3.22 mS at ss_hot
+XP1   cpp    inp   tail  vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6  $ 1.72 mV rms, Cgg 379 fF at ss_hot
+XP2   cpn    inn   tail  vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6  $ matches XP1
 
 * pmos cascodes
 XC1   firstp vbc   cpp   tail sky130_fd_pr__pfet_01v8_lvt w=680 l=0.75 ad=197.2 as=197.2 pd=1360.58 ps=1360.58  $ gm/ID 11 at 480 uA, short for less gate capacitance at cpp
@@ -21,7 +25,7 @@ XC2   firstn vbc   cpn   tail sky130_fd_pr__pfet_01v8_lvt w=680 l=0.75 ad=197.2 
 * the headroom a cascode would need.
 XL1   firstp cms   sl1   vss  sky130_fd_pr__nfet_01v8_lvt w=277 l=1 ad=80.33 as=80.33 pd=554.6 ps=554.6  $ gm/ID 14.5 at 496 uA
 XL2   firstn cms   sl2   vss  sky130_fd_pr__nfet_01v8_lvt w=277 l=1 ad=80.33 as=80.33 pd=554.6 ps=554.6  $ matches XL1
-XRS1  sl1    vss   vss  sky130_fd_pr__res_high_po_5p73 l=1.1  $ 130 ohm, 65 mV at 496 uA; the pmos cascode keeps 30 mV over saturation at ss_hot
+XRS1  sl1    vss   vss  sky130_fd_pr__res_high_po_5p73 l=1.1  $ 130 ohm, 65 mV at 496 uA
 XRS2  sl2    vss   vss  sky130_fd_pr__res_high_po_5p73 l=1.1  $ matches XRS1
 
 * first-stage common-mode sense

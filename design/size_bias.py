@@ -47,15 +47,21 @@ DIFFERENCE_UNITS = 2                # per diode, the sink has one
 START_PULL_UP_L = 1000.0            # res_high_po_0p35, 1 Mohm
 START_HANDOVER = (5.0, 4.0)         # nfet_01v8_lvt, gate on rd2
 START_SINK = (0.42, 4.0)            # nfet_01v8_lvt, gate on start
-CASCODE_GATE = 0.175                # vbc at tt, splits the pair and cascode headroom
+# The pair (bulk on vdd) needs its drains under vicm + |Vth| and the cascode
+# needs them above firstp + Vdsat. In a loop-bench op at the four corners and
+# at ff, 85 C, 1.71 and 1.89 V, that window for vbc lay within 0.28 to 0.35 V
+# at ff and 85 C and held 0.30 to 0.35 V at every other corner, so vbc is a
+# fixed share of the supply from like units.
+CASCODE_GATE_UNITS = (14, 3)        # res_high_po_5p73 units: vdd to vbc, vbc to vss
+CASCODE_GATE_L = 9.3
 # The OTA's cascode gates couple several pF from the pair's drains onto vbc,
-# which dipped to -0.13 V after a phase change and recovered over 44 ns.
-# Mirror units into a short resistor and a MIM to vss hold it near 0.175 V,
-# which the OTA's degenerated loads need (design notes, the quiet OTA).
-CASCODE_GATE_UNITS = 6
+# which dipped to -0.13 V after a phase change and recovered over 44 ns
+# without a stiff source. The divider's source resistance and a MIM to vss
+# hold it.
 CASCODE_GATE_CAP = 2e-12            # F, MIM from vbc to vss
 CASCODE_COUPLING = 6.2e-12          # F, gate capacitance of the OTA's two cascodes
 RCG_END, RCG_PER_UM = 963.0, 995.0  # res_high_po_0p35 at tt: ohm, ohm/um (op of the kit cell)
+RWIDE_END, RWIDE_PER_UM = 72.7, 56.65  # res_high_po_5p73 at tt: ohm, ohm/um (op of the kit cell)
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
@@ -79,10 +85,11 @@ gate_step = 1.8 * DIVIDER_UNITS[1] / divider_units
 difference_a = REPLICA_SHARE * replica_gm_id * replica_side_a * gate_step
 sink_a = difference_a / DIFFERENCE_UNITS
 trim_units = round(sink_a / TRIM_UNIT_A)
-cascode_gate_a = CASCODE_GATE_UNITS * REFERENCE_A
-cascode_gate_l = max(0.5, gmid.round_to((CASCODE_GATE / cascode_gate_a - RCG_END) / RCG_PER_UM, 0.5))
-cascode_gate_r = RCG_END + RCG_PER_UM * cascode_gate_l
-cascode_gate_v = cascode_gate_a * cascode_gate_r
+cascode_unit_r = RWIDE_END + RWIDE_PER_UM * CASCODE_GATE_L
+cascode_top, cascode_bottom = CASCODE_GATE_UNITS
+cascode_share = cascode_bottom / (cascode_top + cascode_bottom)
+cascode_gate_r = cascode_unit_r * cascode_top * cascode_bottom / (cascode_top + cascode_bottom)
+cascode_gate_a = 1.8 / (cascode_unit_r * (cascode_top + cascode_bottom))
 cascode_cap_side = gmid.mim_side(CASCODE_GATE_CAP)
 
 for corner in CORNERS:
@@ -97,14 +104,14 @@ sys.stderr.write(f"input diode {input_w} um at gm/ID {INPUT[2]:g}\n"
                  f"difference {difference_a * 1e6:.1f} uA, sink {sink_a * 1e6:.2f} uA into {trim_units} DAC units "
                  f"of {sink_a / trim_units * 1e6:.3f} uA\n"
                  f"start-up pull-up {(RCG_END + RCG_PER_UM * START_PULL_UP_L) / 1e6:.2f} Mohm\n"
-                 f"vbc {cascode_gate_v:.3f} V at tt, {cascode_gate_a * 1e6:.0f} uA into {cascode_gate_l:g} um "
-                 f"of res_high_po_0p35 ({cascode_gate_r:.0f} ohm)\n"
+                 f"vbc {1.71 * cascode_share:.3f} to {1.89 * cascode_share:.3f} V over the supply, "
+                 f"{cascode_top} + {cascode_bottom} units of {cascode_unit_r:.0f} ohm, "
+                 f"{cascode_gate_a * 1e6:.0f} uA at 1.8 V, source {cascode_gate_r:.0f} ohm\n"
                  f"vbc kick {CASCODE_COUPLING / (CASCODE_COUPLING + CASCODE_GATE_CAP):.2f} of the cascode "
                  f"sources' step, recovery {cascode_gate_r * (CASCODE_COUPLING + CASCODE_GATE_CAP) * 1e9:.0f} ns "
                  f"with a {cascode_cap_side:g} um MIM\n")
 
 print(f"bias.XN[RPC] w={input_w:g} l={INPUT[1]:g}")
-print(f"bias.XPC* w={PMOS_REFERENCE[0]:g} l={PMOS_REFERENCE[1]:g}")
 print(f"bias.XDP w={PMOS_REFERENCE[0]:g} l={PMOS_REFERENCE[1]:g}")
 print(f"bias.XDC w={CM_REFERENCE_W:g} l={PMOS_REFERENCE[1]:g}")
 print(f"bias.XDT* w={TRIM_UNIT[0]:g} l={TRIM_UNIT[1]:g}")
@@ -116,5 +123,6 @@ print(f"bias.XRS l={START_PULL_UP_L:g}")
 print(f"bias.XSH w={START_HANDOVER[0]:g} l={START_HANDOVER[1]:g}")
 print(f"bias.XSK w={START_SINK[0]:g} l={START_SINK[1]:g}")
 print(f"bias.XRD* l={DIVIDER_L:g}")
-print(f"bias.XRC l={cascode_gate_l:g}")
+print(f"bias.XRT* l={CASCODE_GATE_L:g}")
+print(f"bias.XRB* l={CASCODE_GATE_L:g}")
 print(f"bias.XCC w={cascode_cap_side:g} l={cascode_cap_side:g}")

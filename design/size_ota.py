@@ -30,6 +30,10 @@ SLEW = 120e6              # V/s, both directions
 SLEW_MARGIN = 1.1
 VICM = 0.5
 TAIL_HEADROOM = 0.3       # at ss_cold
+# The tables hold the pair with its bulk on its source. On vdd the body
+# effect raises its |VGS| by 0.076 V at ss_cold (loop-bench op), which the
+# tail's headroom there must also give.
+BODY_SHIFT_SS_COLD = 0.076
 OUTPUT_SWING = (0.43, 1.37)
 OFFSET_SIGMA = 2.4e-3     # input-referred, the whole OTA
 PAIR_SHARE = 0.72         # part of that sigma given to the input pair
@@ -151,6 +155,8 @@ for corner in CORNERS:
     gm_id, vgs = gm_at_current(PAIR[0], PAIR[1], pair_w, side_a, corner)
     cgg = density(PAIR[0], PAIR[1], gm_id, corner)["cgg_w"] * pair_w
     headroom = SUPPLY[corner] - VICM - vgs
+    if corner == "ss_cold":
+        headroom -= BODY_SHIFT_SS_COLD
     log(f"{corner:8s} pair gm/ID {gm_id:5.2f}, gm1 {gm_id * side_a * 1e3:.2f} mS, |VGS| {vgs:.3f} V, "
         f"tail {headroom:.3f} V, Cgg {cgg * 1e15:.0f} fF")
     if corner == "ss_cold" and headroom < TAIL_HEADROOM:
