@@ -121,26 +121,18 @@ phi2_fall_after_clk   reported    0.291 ns
 The gap bound of 1.2 ns is set for the slow corners only; at this crossing
 the gap is as long as at tt (1.71 ns), and no window closes. The function
 error of 3.2 mV and the settling error of 0.42 mV that the run at daff866
-read here, ten times the other crossings, therefore do not come from the
-clock. They come from the OTA's DC loop gain. The loop bench at 100 Hz read
-45.5 dB at ff, 1.71 V, 85 C, 45.7 dB at ff, 1.89 V, 85 C, 52.2 dB at tt,
-1.71 V, 85 C and 62.2 dB at ff_cold (schematic runs on the tree of 1fe818b),
-and the function bench read 4.84 mV at this crossing with the quiet OTA,
-a plain gain error of about -0.55 % (+4.1 mV at -0.8 V, -4.8 mV at +0.8 V),
-which 1/188 of loop gain accounts for. The settling bench read 0.332 mV.
+read here, ten times the other crossings, therefore did not come from the
+clock but from the OTA's DC loop gain, 45.5 dB at ff, 1.71 V, 85 C and
+45.7 dB at ff, 1.89 V, 85 C against 62.2 dB at ff_cold (loop bench,
+schematic runs on the tree of 1fe818b). With the pair's bulk on its tail
+its |Vth| fell to 0.21 V there, and the pair and its cascode on a fixed vbc
+shared 0.39 V, less than their two saturation voltages.
 
-At ff and 85 C the hold-phase operating point leaves 0.378 V across the
-input pair and its cascode (0.513 V at ff_cold). The cascode XC1 then sits
-at 0.090 V of Vds against 0.204 V of saturation voltage and its output
-conductance rises sevenfold, and the pair is at the edge of saturation, so
-the first stage loses about 13 dB and gm1 a further 3 dB. vbc is a fixed
-level and the pair's |VGS| falls with temperature and fast process while
-firstp stays near 0.59 V. A longer XRC, which raises vbc, left the gain
-unchanged (the pair went into triode instead), and raising vicm from 0.5 to
-0.6 V gave 50.9 dB. Both rows that this moves hold here with margin (16 mV
-and 0.75 mV), and no sign-off corner is fast and hot, so the case is kept
-as a finding: a bias that moves vbc with the input common mode would be
-the mend.
+The pair's bulk is now on vdd and vbc is 3/17 of vdd (URBOS design notes,
+section 2.12), and the fast and hot corners at both supply ends are part of
+CI in signoff/fast_hot.toml, whose gain, settling, noise and loop rows are
+judged on the extracted core. At ff_hot_low_supply the crossing's benches
+read the figures of section 6.
 
 5. Noise and stress with the quiet OTA and the booster well switches
 =====================================================================
@@ -155,23 +147,14 @@ table.
 ===================== ============ =================== ================= =================== ===================== ============= ==============
 Row                   Limit        ss_cold_high_supply ff_hot_low_supply ss_hot_low_passives ff_cold_high_passives tt_low_supply tt_high_supply
 ===================== ============ =================== ================= =================== ===================== ============= ==============
-noise                 max 250 uV   182.8               not measured      277.1 (missed)      182.6                 230.1         227.5
+noise                 max 250 uV   182.8               see section 6     see section 6       182.6                 230.1         227.5
 switch_stress         max 1.98 V   1.9835 (missed)     1.779             1.777               1.9674                1.783         1.9706
 junction_forward_bias max 0.4 V    0.4109 (missed)     0.3634            0.2557              0.3105                0.2666        0.2858
 ===================== ============ =================== ================= =================== ===================== ============= ==============
 
-Three cases stay open, and each is listed in signoff/pending.
+The case below stays open and is listed in signoff/pending. The noise at
+ff_hot_low_supply and ss_hot_low_passives is given in section 6.
 
-- At ss_hot_low_passives the noise reads 277.1 uV. Low passives shrink Ch
-  to 0.876 pF, so the top-plate term rises to 168 uV, and the load
-  degeneration and Cc shrink with them, so the hold-phase term rises to
-  208 uV, most of it from the second stage's nfets XM1 and XM2 (82 uV
-  each) and the loads XL1 and XL2 (67 uV each). It is not mended yet.
-- At ff_hot_low_supply the noise bench stops on its own check: the static
-  track run holds gin_p 11 mV under its pre-run level, because the well
-  switch still leaks about 110 nA from the boosted top into vdd at ff and
-  85 C through its 100 kohm feed. The gate droops about 2 mV in a track
-  there.
 - At ss_cold_high_supply (ss, 1.89 V, -40 C) the output reset's booster
   well sits 0.41 V under vdd in steady operation, so XMCH's p+ at vdd is
   forward biased by 0.411 V. That booster's top falls under vdd in every
@@ -183,3 +166,35 @@ Three cases stay open, and each is listed in signoff/pending.
 
 The case of section 3 at ff_cold_high_passives now reads 1.9674 V and
 holds.
+
+6. The OTA after the fast and hot repair
+========================================
+
+The benches of the crossings configuration were run again at
+ff_hot_low_supply, and the noise bench at ss_hot_low_passives, on the tree
+of 0bd2585 (`signoff sim` through signoff/crossings/crossings.toml, every
+block as its schematic netlist). The noise bench now trims each boosted
+gate's feed to its leakage, so it runs at ff and 85 C. The figures are
+listed in the following table.
+
+===================== ============ ================= ===================
+Row                   Limit        ff_hot_low_supply ss_hot_low_passives
+===================== ============ ================= ===================
+function              max 16 mV    1.3956            not run
+x_common_mode         max 100 mV   58.65             not run
+output_common_mode    max 30 mV    7.822             not run
+settling              max 0.75 mV  0.1281            not run
+phase_margin          min 55 deg   68.58             not run
+cm_phase_margin       min 45 deg   94.33             not run
+noise                 max 250 uV   261.13 (missed)   263.92 (missed)
+startup               max 16 mV    2.934             not run
+switch_stress         max 1.98 V   1.8223            not run
+junction_forward_bias max 0.4 V    0.3622            not run
+===================== ============ ================= ===================
+
+The DC loop gain at ff_hot_low_supply is now 56.0 dB. Noise misses at both
+crossings. The top-plate term is 167 uV at both, set by the low MIM corner
+on the 1 pF capacitors, and the hold term is 193 uV, which the Miller
+capacitor would have to lower further than the settling row allows (URBOS
+design notes, section 2.12). Both misses stand in signoff/pending.
+

@@ -692,6 +692,70 @@ does, so the first periods after such a start can reach the 1.99 V of the
 old figure for under a nanosecond. The datasheet's power-up sequence must
 ask for the clock to run from the start of the supply ramp.
 
+2.12 Fast and hot: starved first stage and hold noise
+------------------------------------------------------
+
+At ff and 85 C (fast pairing of the passives, 1.71 and 1.89 V) the gain
+bench read -0.8158 to -0.6593 % over 20 samples and the settling bench
+0.9208 mV at 1.89 V (signoff run of signoff/fast_hot.toml on 42acf3d,
+extracted core). The loop's DC gain was 45.2 and 45.7 dB there against
+60.8 dB at tt. With the pair's bulk on its tail its |Vth| fell to 0.21 V,
+so the pair and cascode shared 0.39 V, less than their saturation voltages
+(0.28 and 0.21 V): the cascode on the fixed vbc sat at 0.09 V of Vds and
+the pair at the edge of saturation. The pair's bulk now sits on vdd, and
+the body effect adds 0.18 V to |Vth| there and 0.08 V at ss_cold, where the
+tail keeps 0.32 V. A longer XRC then raised the gain only to 54.4 and 55.8
+dB, because the mirror current into poly gave vbc 0.23 to 0.25 V at the
+fast corners, where the window that keeps both devices saturated lay at
+0.28 to 0.35 V. That window sits near 0.31 V at every corner, so vbc is now
+3/17 of vdd from like units. In signoff sim runs with sh_core extracted the
+DC gain read 57.7 and 55.8 dB at ff, 85 C and 64.1 dB at tt, the gain bench
+-0.1728 to -0.115 % over 20 samples and settling 0.1715 mV at ff, 85 C,
+1.89 V.
+
+Noise at the same corners read 268.2 and 269.8 uV against 250 uV, and the
+change above left it there. The top-plate term (164 uV, Ch 0.919 pF) is
+set by the 1 pF capacitors, so the hold term (207 uV) must fall to about
+180 uV. It is spread over the second-stage drivers (80 uV each), the loads
+(68 uV), the pair (58 uV), the loads' poly (50 uV) and the second stage's
+pmos (35 uV each). The attempts are listed in the following table
+(signoff sim, extracted core, the bulk and vbc change in place).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Attempt
+     - Change tried
+     - Figure
+   * - 1
+     - Cc 5.5 pF, Rz 91 ohm
+     - 257.4 uV at ff, 85 C, 1.89 V and 229.0 uV at ss_hot; settling
+       1.48 mV at ss_hot
+   * - 2
+     - Cc 6.6 pF, Rz 91 ohm
+     - 249.7 uV and 223.5 uV; settling 8.7 mV at ss_hot and 2.6 mV at
+       ss_cold
+   * - 3
+     - Cc 4.45 pF, Rz halved (two units in parallel)
+     - 268.5 uV; settling 0.06 mV at ss_hot, phase margin 64.8 deg at
+       ff, 85 C
+   * - 4
+     - Cc 5.5 pF, Rz halved
+     - 256.9 and 258.6 uV at 1.89 and 1.71 V, 227.9 uV at ss_hot and
+       263.9 uV at ss, 85 C, low passives; settling 0.012 to 0.198 mV at
+       every corner tried; kept
+   * - 5
+     - Cc 6.6 pF with Rz halved or a third
+     - 248.9 and 248.6 uV; settling 4.7 and 3.4 mV at ss_hot
+
+The settling limit bounds Cc near 5.5 pF, because the second stage slews
+longer into a larger Cc and the hold window is fixed. The row stays in
+signoff/pending with the figures of attempt 4. The levers not tried are the
+OTA's currents scaled with Cc (power), second-stage current sources of
+lower gm or with degeneration, a smaller input pair for less top-plate
+capacitance, and a pmos second stage.
+
 3. Testbenches
 ==============
 
@@ -725,6 +789,16 @@ its largest step, 2,500 steps a period. The sfdr bench took 6.7 s of CPU time
 a period at tt. With the largest step at 50 ps it took 3.6 s and read
 92.57 dB against 92.92 dB; at 100 ps it took 2.5 s and read 91.95 dB. The
 benches and the trim runs now hold the step to 50 ps.
+
+3.5 Noise bench stopped by gate leakage at ff and 85 C
+------------------------------------------------------
+
+The noise bench holds each boosted gate at its pre-run level through a
+100 kohm feed. At ff and 85 C the input gates leak about 110 nA through
+the booster's well switch, so the static track run held gin_p 11 mV low and
+the bench stopped on its own 5 mV check. Each driven gate's feed is now
+raised by its leakage drop until the gate sits at its pre-run level, and
+the check stays.
 
 4. Layout of the core
 =====================

@@ -12,7 +12,8 @@ URBOS design review findings
 The plan was reviewed by readers who worked concrete cases through it and
 reported only faults that they could show. The first cut of the circuits was
 then read and simulated the same way, which gave R8 to R16, and a review of
-the landing at 7f726fd gave R17 to R21. Each finding is
+the landing at 7f726fd gave R17 to R21, and runs at the fast and hot
+corners gave R22. Each finding is
 listed in the following table with its failing case, its severity, the fix,
 and the test or run that covers it. A run named here as "pending" is not
 built yet and stands in signoff/pending.
@@ -209,6 +210,12 @@ built yet and stands in signoff/pending.
      - One runner (urbos/spice.py) that fails on an error line on either
        stream, a non-zero exit, and a missing, short or stale record.
      - tests/test_spice.py (garbled, truncated and failing runs)
+   * - R22
+     - ff, 85 C: loop gain 45 dB, gain error -0.82 %, settling 0.92 mV,
+       noise 270 uV.
+     - serious
+     - Pair bulk on vdd, vbc 3/17 of vdd; Cc 5.5 pF, Rz halved.
+     - signoff/fast_hot.toml; noise pending
 
 2. Minor findings
 =================
