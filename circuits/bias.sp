@@ -22,9 +22,9 @@ XDC vbcm vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 * narrowest). A mirror current into poly fell with the low resistor corner
 * just where the window rose, so vbc is a ratio of like units of the
 * supply, free of the poly's corner and temperature coefficient. The cascode
-* gates take several pF from the pair's drains, so the divider's 1.48 kohm
+* gates take several pF from the pair's drains, so the divider's 1.47 kohm
 * source is held by XCC, or vbc dips below vss at a phase change.
-XRT0  vdd   vt1   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ unit of 600 ohm, 17 in series draw 177 uA at 1.8 V
+XRT0  vdd   vt1   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ unit of 593 ohm, 17 in series draw 179 uA at 1.8 V
 XRT1  vt1   vt2   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
 XRT2  vt2   vt3   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0
 XRT3  vt3   vt4   vss         sky130_fd_pr__res_high_po_5p73 l=9.3  $ as XRT0

@@ -72,6 +72,9 @@ def round_to(value, grid):
 # Passives
 # ----------------------------------------------------------------------------
 MIM_DENSITY = 2e-15      # F/um2, the kit's typical sw_cap_mim_ca
+# Poly resistors at tt: ohm at the ends, ohm per um of length
+HIGH_PO_0P35 = (963.0, 995.0)    # res_high_po_0p35, op of the kit cell
+HIGH_PO_5P73 = (68.05, 56.46)    # res_high_po_5p73, rcon and rsheet of the kit cell
 MIM_EDGE_GROWTH = 0.15   # um, the kit's sw_cap_mim_dw added to w and l
 
 

@@ -60,8 +60,8 @@ CASCODE_GATE_L = 9.3
 # hold it.
 CASCODE_GATE_CAP = 2e-12            # F, MIM from vbc to vss
 CASCODE_COUPLING = 6.2e-12          # F, gate capacitance of the OTA's two cascodes
-RCG_END, RCG_PER_UM = 963.0, 995.0  # res_high_po_0p35 at tt: ohm, ohm/um (op of the kit cell)
-RWIDE_END, RWIDE_PER_UM = 72.7, 56.65  # res_high_po_5p73 at tt: ohm, ohm/um (op of the kit cell)
+RCG_END, RCG_PER_UM = gmid.HIGH_PO_0P35
+RWIDE_END, RWIDE_PER_UM = gmid.HIGH_PO_5P73
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 

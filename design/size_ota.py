@@ -54,8 +54,7 @@ SLEW_CAP = 3.1e-12
 # nfet_01v8 20/0.15 with its gate at vdd and both ends at 0.65 V (ohm um).
 RESET_OHM_UM = {"tt": 86 * 20, "ss_hot": 149 * 20, "ss_cold": 134 * 20, "ff_cold": 40 * 20}
 OUTPUT_RESET_OHM = 90     # sh_core XSRS, ss_cold, 1.3 V
-# res_high_po_0p35: R = 963 ohm + 995 ohm/um * l at tt
-RCM_END, RCM_PER_UM = 963.0, 995.0
+RCM_END, RCM_PER_UM = gmid.HIGH_PO_0P35
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -77,8 +76,7 @@ LOAD = ("nfet_01v8_lvt", 1.0, 14.5)         # first-stage load, copied by the se
 # them in triode (Vds 0.128 V against vdsat 0.165 V); with 65 mV and vbc at
 # 0.175 V they keep 32 mV over saturation there and the pair 44 mV.
 DEGENERATION_V = 0.0645   # at the design current and tt resistance
-# res_high_po_5p73: R = rcon 68.05 ohm + rsheet 56.46 ohm/um * l (kit cell, tt)
-RS_END, RS_PER_UM = 68.05, 56.46
+RS_END, RS_PER_UM = gmid.HIGH_PO_5P73
 # Nulling resistor: under 1/gm2, since a larger Rz lets the drivers' noise
 # through a wider band (hold 187, 199 and 223 uV at 200, 300 and 450 ohm) and
 # the lower phase margin settles sooner within the hold window. Output caps
