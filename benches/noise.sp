@@ -149,16 +149,13 @@ delete all
 op
 let level = 2 * v(xdut.xfront.vbcm) - v(vcm)
 alter vdc_cm dc = $&level
-op
-let level = 2 * v(xdut.cmc) - v(vcm)
-alter vdc_cm dc = $&level
-let feed = @vgate_sh[dc] + $gsh_target - v(xdut.xfront.xcore.gsh)
-alter vgate_sh dc = $&feed
-op
-let level = 2 * v(xdut.cmc) - v(vcm)
-alter vdc_cm dc = $&level
-let feed = @vgate_sh[dc] + $gsh_target - v(xdut.xfront.xcore.gsh)
-alter vgate_sh dc = $&feed
+repeat 2
+  op
+  let level = 2 * v(xdut.cmc) - v(vcm)
+  alter vdc_cm dc = $&level
+  let feed = @vgate_sh[dc] + $gsh_target - v(xdut.xfront.xcore.gsh)
+  alter vgate_sh dc = $&feed
+end
 op
 let supply = v(vsupply)
 set clock_high = $&supply
@@ -179,24 +176,17 @@ alter vtrack dc = $clock_high
 
 * trim the cmc path until the outputs sit at vcm, and the feeds of the
 * input and reset gates until they sit at their pre-run levels
-op
-let level = 2 * v(xdut.cmc) - v(vcm)
-alter vdc_cm dc = $&level
-let feed = @vgate_in_p[dc] + $gin_p_target - v(xdut.xfront.xcore.gin_p)
-alter vgate_in_p dc = $&feed
-let feed = @vgate_in_n[dc] + $gin_n_target - v(xdut.xfront.xcore.gin_n)
-alter vgate_in_n dc = $&feed
-let feed = @vgate_rs[dc] + $grs_target - v(xdut.xfront.xcore.grs)
-alter vgate_rs dc = $&feed
-op
-let level = 2 * v(xdut.cmc) - v(vcm)
-alter vdc_cm dc = $&level
-let feed = @vgate_in_p[dc] + $gin_p_target - v(xdut.xfront.xcore.gin_p)
-alter vgate_in_p dc = $&feed
-let feed = @vgate_in_n[dc] + $gin_n_target - v(xdut.xfront.xcore.gin_n)
-alter vgate_in_n dc = $&feed
-let feed = @vgate_rs[dc] + $grs_target - v(xdut.xfront.xcore.grs)
-alter vgate_rs dc = $&feed
+repeat 2
+  op
+  let level = 2 * v(xdut.cmc) - v(vcm)
+  alter vdc_cm dc = $&level
+  let feed = @vgate_in_p[dc] + $gin_p_target - v(xdut.xfront.xcore.gin_p)
+  alter vgate_in_p dc = $&feed
+  let feed = @vgate_in_n[dc] + $gin_n_target - v(xdut.xfront.xcore.gin_n)
+  alter vgate_in_n dc = $&feed
+  let feed = @vgate_rs[dc] + $grs_target - v(xdut.xfront.xcore.grs)
+  alter vgate_rs dc = $&feed
+end
 op
 write noise_track_op.txt v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(vcm) v(vicm)
 +     v(xdut.xfront.xcore.gin_p) v(xdut.xfront.xcore.gin_n) v(xdut.xfront.xcore.grs)
