@@ -42,48 +42,53 @@ its last column.
 
 | Row | Limit | Worst | Corner | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typical | at most 16 mV | 1.17 | tt | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| function | at most 16 mV | 1.517 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| settling | at most 0.75 mV | 0.0341 | tt | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| sfdr | at least 64 dB | 77.57 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| sfdr_stretch | at least 70 dB | 77.57 | ss_cold | stretch, met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| noise | at most 250 uV | 237.9 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| offset_trimmed | at most 1 mV | 0.5025 | tt sample 6 | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| offset_untrimmed | reported mV | 11.31 | tt sample 4 | reported | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| offset_drift | at most 1.5 mV | 1.146 | tt sample 10 | stretch, met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| trim_range | at least 4 codes | 17 | tt sample 4 | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| gain_error | at least -0.5, at most 0.5 % | -0.1087 | tt sample 5 | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| phase_margin | at least 55 deg | 68.63 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| cm_phase_margin | at least 45 deg | 95.65 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| startup | at most 16 mV | 5.159 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| power | at most 6.5 mW | 4.351 | tt | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| model_agreement | at most 3 dB | 6.434 | ss_hot | not met | model figure, parameters from block runs, compared with the whole circuit (extracted sh_core, other blocks schematic) | signoff run at 65fc71b |
-| x_common_mode | at most 100 mV | 73.05 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| output_common_mode | at most 30 mV | 11.14 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| switch_stress | at most 1.98 V | 1.967 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| junction_forward_bias | at most 0.4 V | 0.3848 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| cm_gain_margin | at least 10 dB | 31.9 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| trim_end_phase_margin | at least 55 deg | 69.53 | tt code=0 | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| clock_gap_min | at least 0.4 ns | 0.4927 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| clock_gap_max | at most 1.2 ns | 1.111 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| early_phase_lead | at least 0.3 ns | 0.7745 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| hold_window | at least 22 ns | 22.34 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| boosted_gate_settling | at most 1 mV | 0.221 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
-| phi2_fall_after_clk | reported ns | 0.4171 | ss_hot | reported | extracted sh_core, other blocks schematic | signoff run at 65fc71b |
+| function_typical | at most 16 mV | 0.7644 | tt | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| function | at most 16 mV | 1.098 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| settling | at most 0.75 mV | 0.0594 | tt | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| sfdr | at least 64 dB | 78.18 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| sfdr_stretch | at least 70 dB | 78.18 | ss_cold | stretch, met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| noise | at most 250 uV | 227.9 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| offset_trimmed | at most 1 mV | 0.4639 | tt sample 8 | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| offset_untrimmed | reported mV | 10.72 | tt sample 4 | reported | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| offset_drift | at most 1.5 mV | 0.7543 | tt sample 10 | stretch, met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| trim_range | at least 4 codes | 18 | tt sample 4 | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| gain_error | at least -0.5, at most 0.5 % | -0.0661 | tt sample 5 | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| phase_margin | at least 55 deg | 67.12 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| cm_phase_margin | at least 45 deg | 96.24 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| startup | at most 16 mV | 6.349 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| power | at most 6.5 mW | 4.42 | tt | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| model_agreement | at most 3 dB | 9.654 | ss_hot | not met | model figure, parameters from block runs, compared with the whole circuit (extracted sh_core, other blocks schematic) | signoff run at 0bd2585 |
+| x_common_mode | at most 100 mV | 64.26 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| output_common_mode | at most 30 mV | 12.43 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| switch_stress | at most 1.98 V | 1.967 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| junction_forward_bias | at most 0.4 V | 0.3847 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| cm_gain_margin | at least 10 dB | 31.89 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| trim_end_phase_margin | at least 55 deg | 68.23 | tt code=0 | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| clock_gap_min | at least 0.4 ns | 0.4919 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| clock_gap_max | at most 1.2 ns | 1.11 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| early_phase_lead | at least 0.3 ns | 0.7746 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| hold_window | at least 22 ns | 22.34 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| boosted_gate_settling | at most 1 mV | 0.2371 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| phi2_fall_after_clk | reported ns | 0.417 | ss_hot | reported | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
 
 The rows switch_stress, junction_forward_bias, x_common_mode,
 output_common_mode, cm_gain_margin, trim_end_phase_margin and the timing
 rows (clock_gap_min to phi2_fall_after_clk) are the project's own. The
 datasheet (doc/datasheet.rst) gives the same rows with the model's figures.
 Rows that are not met stand in signoff/pending with their figure and
-reason, so the run ends in SIGNOFF OPEN, not PASS. Every row is met at every
-corner and sample except model_agreement, which reads 5.45, 6.43, 2.04 and
-4.58 dB at tt, ss_hot, ss_cold and ff_cold against 3 dB since the model
-takes its parameters from block runs (section 5). The noise row reads
-226.1, 237.9, 185.1 and 208.6 uV against 250 uV, and the aim of 225 uV at
-the worst corner is not reached. The stretch row offset_drift is met
-(1.146 mV at worst) since the trim unit comes from a replica of the input
-stage (URBOS design notes, section 2.9).
+reason, so the run ends in SIGNOFF OPEN, not PASS. Every row is met at the
+four corners and the 20 samples except model_agreement, which reads
+0.694 to 9.654 dB against 3 dB (worst at ss_hot) since the model takes its
+parameters from block runs (section 5). The noise row reads 216.0, 227.9,
+177.4 and 198.3 uV at tt, ss_hot, ss_cold and ff_cold against 250 uV. The
+stretch row offset_drift is met (0.7543 mV at worst) since the trim unit
+comes from a replica of the input stage (URBOS design notes, section 2.9).
+
+signoff/fast_hot.toml judges the gain error over 20 samples, settling,
+noise and the loop's margins at ff, 85 C, 1.71 and 1.89 V on the extracted
+core. In the clean-clone CI run of 0bd2585 every row there was met except
+noise, which reads 256.94 and 258.62 uV at 1.89 and 1.71 V against 250 uV
+and stands in signoff/pending (URBOS design notes, section 2.12).
 
 The sfdr bench also prints the CPU time of one clock period of the whole
 circuit (cpu_s_per_period). In the clean-clone CI run of b6ae976, with the
@@ -122,14 +127,14 @@ sign-off corners leave out, and prints the table of doc/crossings.rst. It is
 not part of CI. In the run at daff866, with the OTA before its redesign for
 noise, every row held at every crossing except noise and one stress figure.
 The noise and stress benches were run again at every crossing on 8f22699,
-with the quiet OTA and the booster well switches (schematic
-core, doc/crossings.rst, section 5). Noise then holds at four crossings
-(182.6 to 230.1 uV) and misses at ss with 85 C and low passives
-(277.1 uV), and at ff with 85 C and 1.71 V the bench stops on its own check
-because the well switch leaks from the boosted gate. At ss with 1.89 V and
--40 C the stress bench reads 1.9835 V on a clock generator nfet in the
-supply ramp and 0.411 V of forward bias in the output reset's booster. These
-items stand in signoff/pending.
+with the quiet OTA and the booster well switches (schematic core,
+doc/crossings.rst, section 5). After the fast and hot repair the benches
+were run at ff_hot_low_supply and the noise bench at ss_hot_low_passives on
+0bd2585 (doc/crossings.rst, section 6). Noise misses at both, 261.13 and
+263.92 uV against 250 uV, and every other row holds at ff_hot_low_supply.
+At ss with 1.89 V and -40 C the stress bench reads 1.9835 V on a clock
+generator nfet in the supply ramp and 0.411 V of forward bias in the output
+reset's booster (on 8f22699). These items stand in signoff/pending.
 
 ## 5 Real-number model
 
