@@ -56,15 +56,13 @@ XM4   outn   cmc   vdd   vdd  sky130_fd_pr__pfet_01v8     w=104 l=0.5 ad=30.16 a
 XM6   outn   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6  $ as XM5
 
 * miller compensation
-* Cc is as large as the hold allows, for the hold noise. At 5.5 pF one
-* 91 ohm Rz settled to 1.48 mV at ss_hot and two in parallel to 0.04 mV,
-* because the lower phase margin settles sooner within the hold, and 6.6 pF
-* left 3.4 mV even so. Rz thus sits well under 1/gm2, and the right-half-plane
-* zero it leaves is near 300 MHz, eight to ten times the crossover.
-XRZ1  firstp zp    vss   sky130_fd_pr__res_high_po_5p73 l=0.4  $ 91 ohm, with XRZ3 45 ohm, 0.3/gm2 at tt
-XRZ3  firstp zp    vss   sky130_fd_pr__res_high_po_5p73 l=0.4  $ as XRZ1
+* A larger Rz lets the drivers' noise reach the outputs over a wider band
+* (hold noise 187, 199 and 223 uV at 200, 300 and 450 ohm, Cc 3.9 pF), and
+* a lower phase margin settles sooner within the hold (0.44 mV at 200 ohm,
+* 0.13 mV at 125 ohm), so Rz sits under 1/gm2: the right-half-plane zero
+* it leaves is above 400 MHz, ten times the crossover.
+XRZ1  firstp zp    vss   sky130_fd_pr__res_high_po_5p73 l=0.4  $ 91 ohm, 0.55/gm2 at ss_hot
 XRZ2  firstn zn    vss   sky130_fd_pr__res_high_po_5p73 l=0.4  $ matches XRZ1
-XRZ4  firstn zn    vss   sky130_fd_pr__res_high_po_5p73 l=0.4  $ as XRZ2
-XCC1  zp    outp         sky130_fd_pr__cap_mim_m3_1 w=52.29 l=52.29  $ 5.5 pF, crossover near 30 MHz at ss_hot for the hold noise
-XCC2  zn    outn         sky130_fd_pr__cap_mim_m3_1 w=52.29 l=52.29  $ matches XCC1
+XCC1  zp    outp         sky130_fd_pr__cap_mim_m3_1 w=47 l=47  $ 4.45 pF, crossover near 35 MHz at ss_hot for the hold noise
+XCC2  zn    outn         sky130_fd_pr__cap_mim_m3_1 w=47 l=47  $ matches XCC1
 .ends

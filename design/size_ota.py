@@ -16,16 +16,15 @@ SUPPLY = {"tt": 1.80, "ss_hot": 1.71, "ss_cold": 1.71, "ff_cold": 1.89}
 CS = CH = 1e-12
 CX = 0.4e-12              # input-pair gate and top-plate wiring
 WIRING = 20e-15           # estimated top-plate wire load, the rest of CX is the gate
-# Miller capacitor, set by the hold-phase noise against the settling row. At
+# Miller capacitor, set by the hold-phase noise against the settling row: at
 # ss_hot with Rz 91 ohm, 4.26, 4.45 and 4.83 pF read 240.9, 239.1 and 237.5 uV
-# and settled to 0.21, 0.08 and 2.06 mV, because the larger capacitor makes
-# the second stage slew longer (URBOS design notes, section 2.10). With Rz
-# halved, 5.5 pF settled to 0.04 mV there and 6.6 pF to 3.4 mV, so Cc is
-# 5.5 pF (URBOS design notes, section 2.12).
-CC = 5.5e-12
+# (the last with Rz 125 ohm) and settled to 0.21, 0.08 and 2.06 mV, because
+# the larger capacitor makes the second stage slew longer (URBOS design
+# notes, section 2.10).
+CC_MIN = 4.4e-12
 # beta GBW at ss_hot. Settling needs far less than the 80 MHz of the first
 # design (design review R17), so the crossover is traded for the noise row.
-LOOP_HZ = 30.0e6
+LOOP_HZ = 37.2e6
 LOOP_MARGIN = 1.03
 SLEW = 120e6              # V/s, both directions
 SLEW_MARGIN = 1.1
@@ -81,11 +80,8 @@ RS_END, RS_PER_UM = gmid.HIGH_PO_5P73
 # through a wider band (hold 187, 199 and 223 uV at 200, 300 and 450 ohm) and
 # the lower phase margin settles sooner within the hold window. Output caps
 # of 0.25 and 0.49 pF took 3 to 10 uV off the noise but slowed the settling
-# (0.37 mV against 0.08 mV at ss_hot), so there are none. With Cc at 5.5 pF,
-# one 91 ohm unit settled to 1.48 mV at ss_hot and two in parallel to
-# 0.04 mV, so each side has two like units.
-RZ_OHM = 45.0
-RZ_UNITS = 2
+# (0.37 mV against 0.08 mV at ss_hot), so there are none.
+RZ_OHM = 90.0
 CM_SENSE_R = 500e3        # first-stage CM sense, five times the stage's output resistance
 CM_SENSE_ZERO = 1.3e6     # Hz, CF across each sense resistor
 RESET_L = 0.15
@@ -126,7 +122,7 @@ def gm_at_current(model, length, width, current, corner):
 # Feedback factor and Miller capacitor
 # ----------------------------------------------------------------------------
 beta = CH / (CS + CH + CX)
-cc_side = gmid.mim_side(CC)
+cc_side = math.ceil(gmid.mim_side(CC_MIN))
 cc = gmid.MIM_DENSITY * (cc_side + gmid.MIM_EDGE_GROWTH) ** 2
 log(f"beta {beta:.3f} for Cx {CX * 1e12:.2f} pF, Cc {cc * 1e12:.3f} pF ({cc_side} um MIM)")
 
@@ -205,9 +201,8 @@ for corner in CORNERS:
 # Nulling resistor and first-stage CM sense
 # ----------------------------------------------------------------------------
 gm2 = LOAD[2] * second_a
-rz_l, rz_unit = poly_5p73(RZ_OHM * RZ_UNITS)
-rz = rz_unit / RZ_UNITS
-log(f"Rz {rz:.0f} ohm ({rz * gm2:.2f}/gm2 at tt), {RZ_UNITS} units of res_high_po_5p73 in parallel, l {rz_l} um, "
+rz_l, rz = poly_5p73(RZ_OHM)
+log(f"Rz {rz:.0f} ohm ({rz * gm2:.2f}/gm2 at tt) of res_high_po_5p73, l {rz_l} um, "
     f"right-half-plane zero near {gm2 / (2 * math.pi * cc * (1 - rz * gm2)) / 1e6:.0f} MHz at tt")
 cm_l = round((CM_SENSE_R - RCM_END) / RCM_PER_UM)
 cf_side = gmid.mim_side(1 / (2 * math.pi * CM_SENSE_ZERO * CM_SENSE_R))
@@ -244,7 +239,7 @@ print(f"ota.XM[34] w={cmc_units * UNIT_W:g} l={UNIT_L:g}")
 print(f"ota.XM[56] w={(second_units - cmc_units) * UNIT_W:g} l={UNIT_L:g}")
 print(f"ota.XR[12] l={cm_l:g}")
 print(f"ota.XCF[12] w={cf_side:g} l={cf_side:g}")
-print(f"ota.XRZ? l={rz_l:g}")
+print(f"ota.XRZ[12] l={rz_l:g}")
 print(f"ota.XCC[12] w={cc_side:g} l={cc_side:g}")
 print(f"ota.XS w={reset_w:g} l={RESET_L:g}")
 print(f"ota.XSD[12] w={reset_w / 2:g} l={RESET_L:g}")

@@ -744,14 +744,24 @@ pmos (35 uV each). The attempts are listed in the following table
      - Cc 5.5 pF, Rz halved
      - 256.9 and 258.6 uV at 1.89 and 1.71 V, 227.9 uV at ss_hot and
        263.9 uV at ss, 85 C, low passives; settling 0.012 to 0.198 mV at
-       every corner tried; kept
+       every corner tried; model_agreement 2.41, 9.65, 0.69 and 1.65 dB at
+       tt, ss_hot, ss_cold and ff_cold against 1.25, 0.64, 2.03 and 0.69 dB
+       without it; undone
    * - 5
      - Cc 6.6 pF with Rz halved or a third
      - 248.9 and 248.6 uV; settling 4.7 and 3.4 mV at ss_hot
 
 The settling limit bounds Cc near 5.5 pF, because the second stage slews
-longer into a larger Cc and the hold window is fixed. The row stays in
-signoff/pending with the figures of attempt 4. The levers not tried are the
+longer into a larger Cc and the hold window is fixed. Attempt 4 was kept at
+first and then undone, because it raised the model bench's worst difference
+from 2.03 dB (ss_cold) to 9.65 dB (ss_hot) against the 3 dB of
+model_agreement: at ss_hot the transistors' SFDR rose from 76.9 to 89.5 dB
+while the model, fitted to a loop of 41 MHz whose slow tail left 100 uV of
+settling error, read 79.8 dB (model bench, `signoff sim` at the four
+corners on the trees of 41bdbb2 and 0bd2585, extracted core). Cc is again
+4.45 pF with one 91 ohm Rz a side, and the noise row stays in
+signoff/pending at 268.4 and 270.2 uV at 1.89 and 1.71 V (`signoff sim` of
+signoff/fast_hot.toml, extracted core). The levers not tried are the
 OTA's currents scaled with Cc (power), second-stage current sources of
 lower gm or with degeneration, a smaller input pair for less top-plate
 capacitance, and a pmos second stage.
@@ -970,9 +980,14 @@ the long hold whatever preceded it, and the fitted term moved ss_cold by
 
 In the sign-off run at 65fc71b, with the faster booster and the replica
 trim unit, the bench read 5.45, 6.43, 2.04 and 4.58 dB at tt, ss_hot,
-ss_cold and ff_cold, in 453 to 494 s a corner. At ff_cold the model reads
-96.30 dB against the transistors' 91.71 dB, and what it lacks there was not
-separated.
+ss_cold and ff_cold, in 453 to 494 s a corner. With the first stage's
+headroom repair (section 2.12, tree of 41bdbb2, `signoff sim` of the model
+bench, extracted core) it reads 1.25, 0.64, 2.03 and 0.69 dB (model 85.30,
+76.30, 79.04 and 97.30 dB, transistors 86.54, 76.94, 77.02 and 97.99 dB),
+within 3 dB at every corner. The transistors' SFDR at tt and ss_hot fell by
+6.5 and 9.8 dB with that repair, to where the model's already lay, so the
+hold-phase cancellation above no longer shows as a difference; the
+mechanism has not been shown to be gone.
 
 The model's noise parameter now holds the top plates' kT/C alone (138 uV at
 tt), because the OTA's noise came from the whole-circuit noise bench. Until

@@ -177,9 +177,8 @@ built yet and stands in signoff/pending.
        transfer, loop, slew and slow tail from the OTA on ideal switches;
        the whole circuit only for the comparison (URBOS design notes,
        section 5.9).
-     - row model_agreement at every corner; it misses at tt, ss_hot and
-       ff_cold in the sign-off run at 65fc71b and stands in signoff/pending
-       with the hold-phase mechanism the blocks lack
+     - row model_agreement at every corner; within 3 dB at all four in
+       the model bench's `signoff sim` runs on 41bdbb2 (2.03 dB at worst)
    * - R19
      - Every corner, supply ramp: XMCH's p+ at vdd sits 0.78 to 1.0 V above
        its n-well in all four boosters.
@@ -214,7 +213,9 @@ built yet and stands in signoff/pending.
      - ff, 85 C: loop gain 45 dB, gain error -0.82 %, settling 0.92 mV,
        noise 270 uV.
      - serious
-     - Pair bulk on vdd, vbc 3/17 of vdd; Cc 5.5 pF, Rz halved.
+     - Pair bulk on vdd, vbc 3/17 of vdd. Cc 5.5 pF with Rz halved took
+       11 uV off the noise but raised the model's difference to 9.65 dB,
+       so it was undone (URBOS design notes, section 2.12).
      - signoff/fast_hot.toml; noise pending
 
 2. Minor findings
