@@ -329,10 +329,10 @@ tt`, on 94254d5, sh_core extracted, other blocks schematic).
      - +23.89
 
 The offset moves by 0.805 mV a code, evenly over the word, and spans
-50.7 mV from code 0 to code 63. Over 20 mismatch samples at tt the untrimmed
-offset reaches 11.95 mV, and every sample keeps at least 16 codes to either
-end of the word after trim (rows offset_untrimmed and trim_range, sign-off
-run at ee94626, core extracted).
+50.7 mV from code 0 to code 63. Over 20 mismatch samples at tt, the largest
+untrimmed offset and the fewest codes that a sample keeps to either end of
+the word after trim are the rows offset_untrimmed and trim_range of
+section 7.
 
 The trim is found with the IP running at mid-scale input (vin at vcm) as
 follows:
@@ -343,12 +343,11 @@ follows:
    zero, rounded to the nearest code and kept within 0 to 63.
 4. Set that code and read the offset once more to confirm it.
 
-The trim bench (urbos/trim.py) runs this procedure, and over 20 mismatch
-samples at tt it leaves a residual offset of at most 0.526 mV against the
-1.0 mV limit (row offset_trimmed, sign-off run at ee94626). The trim is
-made at one temperature. From 27 C to -40 C or 85 C the trimmed offset
-moves by up to 2.55 mV in the same run, which misses the 1.5 mV stretch row
-offset_drift.
+The trim bench (urbos/trim.py) runs this procedure over 20 mismatch
+samples at tt, and the largest residual offset it leaves is the row
+offset_trimmed of section 7. The trim is made at one temperature. How far
+the trimmed offset moves from 27 C to -40 C or 85 C is the stretch row
+offset_drift of section 7.
 
 10. Power-up sequence
 =====================
@@ -363,6 +362,8 @@ the following must hold:
 * vcm and vicm rise in proportion to the supply and reach 0.9 and 0.5 V
   with it, as the benches' references do
 * the trim word follows the supply
+* the supply rises from 0 V in no less than 1 us; faster ramps need more
+  samples discarded and forward-bias a booster well beyond its rating
 
 The start-up bench ramps the supply from 0 V in 1 us with clk at full
 swing from the start, and the stress bench's supply-ramp case does so in

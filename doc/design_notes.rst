@@ -984,7 +984,9 @@ ss_cold and ff_cold, in 453 to 494 s a corner. With the first stage's
 headroom repair (section 2.12, tree of 41bdbb2, `signoff sim` of the model
 bench, extracted core) it reads 1.25, 0.64, 2.03 and 0.69 dB (model 85.30,
 76.30, 79.04 and 97.30 dB, transistors 86.54, 76.94, 77.02 and 97.99 dB),
-within 3 dB at every corner. The transistors' SFDR at tt and ss_hot fell by
+within 3 dB at every corner, and with the core's schematic (`signoff sim` of
+signoff/schematic/urbos_schematic.toml on 1734fd2) 1.50, 0.77, 0.20 and
+0.41 dB. The transistors' SFDR at tt and ss_hot fell by
 6.5 and 9.8 dB with that repair, to where the model's already lay, so the
 hold-phase cancellation above no longer shows as a difference; the
 mechanism has not been shown to be gone.
