@@ -125,7 +125,7 @@ read here, ten times the other crossings, therefore did not come from the
 clock but from the OTA's DC loop gain, 45.5 dB at ff, 1.71 V, 85 C and
 45.7 dB at ff, 1.89 V, 85 C against 62.2 dB at ff_cold (loop bench,
 schematic runs on the tree of 1fe818b). With the pair's bulk on its tail
-its |Vth| fell to 0.21 V there, and the pair and its cascode on a fixed vbc
+its \|Vth\| fell to 0.21 V there, and the pair and its cascode on a fixed vbc
 shared 0.39 V, less than their two saturation voltages.
 
 The pair's bulk is now on vdd and vbc is 3/17 of vdd (URBOS design notes,
@@ -172,29 +172,30 @@ holds.
 
 The benches of the crossings configuration were run again at
 ff_hot_low_supply, and the noise bench at ss_hot_low_passives, on the tree
-of 0bd2585 (`signoff sim` through signoff/crossings/crossings.toml, every
-block as its schematic netlist). The noise bench now trims each boosted
-gate's feed to its leakage, so it runs at ff and 85 C. The figures are
-listed in the following table.
+of 325652d (`signoff sim` through signoff/crossings/crossings.toml, every
+block as its schematic netlist): the input pair's bulk on vdd, vbc at 3/17
+of vdd, Cc 4.45 pF with one 91 ohm Rz a side, and the settling bench that
+steps after eight periods of steady sampling. The noise bench trims each
+boosted gate's feed to its leakage, so it runs at ff and 85 C. The figures
+are listed in the following table.
 
 ===================== ============ ================= ===================
 Row                   Limit        ff_hot_low_supply ss_hot_low_passives
 ===================== ============ ================= ===================
-function              max 16 mV    1.3956            not run
-x_common_mode         max 100 mV   58.65             not run
-output_common_mode    max 30 mV    7.822             not run
-settling              max 0.75 mV  0.1281            not run
-phase_margin          min 55 deg   68.58             not run
-cm_phase_margin       min 45 deg   94.33             not run
-noise                 max 250 uV   261.13 (missed)   263.92 (missed)
-startup               max 16 mV    2.934             not run
-switch_stress         max 1.98 V   1.8223            not run
-junction_forward_bias max 0.4 V    0.3622            not run
+function              max 16 mV    1.4668            not run
+x_common_mode         max 100 mV   60.55             not run
+output_common_mode    max 30 mV    7.53              not run
+settling              max 0.75 mV  0.1253            not run
+phase_margin          min 55 deg   67.7              not run
+cm_phase_margin       min 45 deg   95.18             not run
+noise                 max 250 uV   272.89 (missed)   275.37 (missed)
+startup               max 16 mV    3.1816            not run
+switch_stress         max 1.98 V   1.8231            not run
+junction_forward_bias max 0.4 V    0.3612            not run
 ===================== ============ ================= ===================
 
-The DC loop gain at ff_hot_low_supply is now 56.0 dB. Noise misses at both
-crossings. The top-plate term is 167 uV at both, set by the low MIM corner
-on the 1 pF capacitors, and the hold term is 193 uV, which the Miller
-capacitor would have to lower further than the settling row allows (URBOS
-design notes, section 2.12). Both misses stand in signoff/pending.
-
+Noise misses at both crossings. The top-plate term is 167 uV at both, set
+by the low MIM corner on the 1 pF capacitors, and the hold term is 208 uV.
+A larger Miller capacitor lowered it, but was bounded by the settling row
+and undone for the model's agreement (URBOS design notes, section 2.12).
+Both misses stand in signoff/pending.

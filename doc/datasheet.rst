@@ -94,8 +94,8 @@ project's limits taken from them. The stress bench (benches/stress.sp) checks
 every device of the whole circuit against them at a full-scale DC input of
 1.7 V, at the peaks of a 1.5 Vpp sine and through a supply ramp from 0 V with
 the clock running. The last column gives its worst figure over the four
-corners in the `signoff sim` runs of the stress bench on e498e7e (sh_core
-extracted, other blocks schematic).
+corners in the sign-off run at 325652d (sh_core extracted, other blocks
+schematic).
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ low passives).
 Track lasts while clk is high and hold while it is low. The phase edges
 after the clk rising edge at tt are listed in the following table, as the
 model bench read them from the core and clock generator in the sign-off run at
-65fc71b (extracted core). The
+325652d (extracted core). The
 hold ends just after the next clk rising edge, and the next stage must take
 its sample before then.
 
@@ -219,7 +219,7 @@ taken its sample.
 
 The loads that the pins present are given in the following table, measured
 by benches/pin_loads.sp in the `signoff sim doc/pin_loads.toml pin_loads`
-runs on e498e7e at each corner (sh_core extracted, other blocks schematic).
+runs on 325652d at each corner (sh_core extracted, other blocks schematic).
 The pins are driven as in the characterization: vin from 200 ohm, vcm and
 vicm from 50 ohm with 10 pF at the pin, clk from 50 ohm and trim from
 1 kohm. Each charge is the net charge drawn from the pin's source over the
@@ -231,7 +231,7 @@ pins alike.
 .. include:: datasheet_pin_loads.rst
 
 vin feeds the input switch and its booster. In hold the short joins the two
-sampling bottom plates, and at tt bp_p ends hold at 0.47, 0.84 and 1.20 V
+sampling bottom plates, and at tt bp_p ends hold at 0.46, 0.82 and 1.18 V
 for inputs of 0.15, 0.9 and 1.65 V. At the start of track vin recharges
 bp_p through the input switch and raises the booster's bottom plate from
 vss to vin. With Cs at its 1 pF, the sampling capacitor takes about
@@ -263,19 +263,35 @@ transient. The tables name the run that made each figure.
 
 .. include:: datasheet_results.rst
 
-The tables above come from the sign-off run at 65fc71b, with the core
+The tables above come from the sign-off run at 325652d, with the core
 extracted and the other blocks as schematics, and from the model's long
-records made with that run's parameters. The core's schematic has not been
-run through every row since the faster booster. Every row is met at every
-corner except model_agreement (5.45, 6.43, 2.04 and 4.58 dB at tt, ss_hot,
-ss_cold and ff_cold against 3 dB), which stands in signoff/pending with the
-mechanism the model lacks (section 11).
+records made with that run's parameters. The rows were judged at these
+corners:
+
+* the four sign-off corners (tt, ss_hot, ss_cold and ff_cold) and 20
+  mismatch samples at tt (signoff/urbos.toml): every row is met;
+* ff at 85 C with the fast passives, at 1.71 and 1.89 V
+  (signoff/fast_hot.toml): gain error, settling and the loop's margins are
+  met, and the noise estimate misses, at 268.43 and 270.24 uV against
+  250 uV at 1.89 and 1.71 V. The front end thus does not meet its noise
+  row with fast transistors at 85 C, and the miss stands in
+  signoff/pending;
+* six crossings of process, supply, temperature and passives that the
+  corners above leave out (doc/crossings.rst, schematic core, outside CI):
+  the noise estimate misses at ff, 85 C, 1.71 V (272.89 uV) and at ss,
+  85 C with the low passives (275.37 uV), and at ss, 1.89 V, -40 C a clock
+  generator nfet sees 1.9835 V in the supply ramp against its 1.98 V rating
+  and the output reset's booster 0.411 V of forward bias against 0.4 V
+  (run on 8f22699). These items stand in signoff/pending.
+
+The core's schematic has not been run through every row since the faster
+booster.
 
 8. Typical performance
 ======================
 
 The figures below are drawn by doc/datasheet_plots.py from the outputs of
-the sign-off run at 65fc71b, with sh_core extracted and the other blocks as
+the sign-off run at 325652d, with sh_core extracted and the other blocks as
 schematics, except the sweep, which is a model figure.
 
 .. figure:: datasheet_spectrum.png
@@ -309,7 +325,7 @@ balances the two sides and each code step moves the difference by two
 units. The held output offset at mid-scale input against the code is given
 in the following table for the circuit without mismatch, from
 benches/trim_codes.sp (`signoff sim doc/pin_loads.toml trim_codes --corner
-tt`, on 94254d5, sh_core extracted, other blocks schematic).
+tt`, on 325652d, sh_core extracted, other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -322,14 +338,14 @@ tt`, on 94254d5, sh_core extracted, other blocks schematic).
      - 48
      - 63
    * - Output offset at tt (mV)
-     - -26.82
-     - -13.93
-     - -1.08
-     - +11.80
-     - +23.89
+     - -25.45
+     - -12.89
+     - -0.37
+     - +12.18
+     - +23.96
 
-The offset moves by 0.805 mV a code, evenly over the word, and spans
-50.7 mV from code 0 to code 63. Over 20 mismatch samples at tt, the largest
+The offset moves by 0.784 mV a code, evenly over the word, and spans
+49.4 mV from code 0 to code 63. Over 20 mismatch samples at tt, the largest
 untrimmed offset and the fewest codes that a sample keeps to either end of
 the word after trim are the rows offset_untrimmed and trim_range of
 section 7.
@@ -367,19 +383,19 @@ the following must hold:
 
 The start-up bench ramps the supply from 0 V in 1 us with clk at full
 swing from the start, and the stress bench's supply-ramp case does so in
-400 ns with clk following the supply. The figures below come from the
-`signoff sim` runs of both benches on 94254d5 (sh_core extracted, other
-blocks schematic). 1 us after the ramp the held output is within 16 mV of
-its ideal value and the output common mode within 16 mV of vcm at every
-corner (row startup, 3.22 to 5.33 mV). Counting the holds that follow the
-end of the ramp, the output common mode stays within 16 mV of vcm from the
-7th, 6th, 6th and 9th hold at tt, ss_hot, ss_cold and ff_cold, and the held
-output within 16 mV of its ideal value from the 1st, 2nd, 5th and 1st
-(doc/startup_settling.py on the same runs). The first nine samples after the
+400 ns with clk following the supply. The figures below come from both
+benches in the sign-off run at 325652d (sh_core extracted, other blocks
+schematic). 1 us after the ramp the held output is within 16 mV of its
+ideal value and the output common mode within 16 mV of vcm at every corner
+(row startup, 4.11 to 6.55 mV). Counting the holds that follow the end of
+the ramp, the output common mode stays within 16 mV of vcm from the 8th,
+6th, 6th and 9th hold at tt, ss_hot, ss_cold and ff_cold, and the held
+output within 16 mV of its ideal value from the 1st, 1st, 4th and 1st
+(doc/startup_settling.py on the same run). The first nine samples after the
 supply reaches its level must therefore be discarded. Through the ramp
 every device stays within the ratings of section 3 (at most 1.962 V on a
 1.8 V device at ff_cold and 0.385 V of junction forward bias at ss_cold,
-stress bench on e498e7e).
+in the same run).
 
 A clock that starts long after the supply has settled finds the output
 common mode wherever leakage left it, as at an operating point (0.05 V at
@@ -412,14 +428,15 @@ ideal hold amplifier, and the OTA's transfer over its output swing,
 feedback factor, loop, slew and slow settling tail from the OTA, CMFB, bias
 and trim DAC on the core's capacitors with ideal switches. The whole
 circuit is run only for the comparison, the sfdr bench's record on the
-model and on the transistors, and the bench takes 453 to 494 s a corner.
+model and on the transistors, and the bench takes 500 to 537 s a corner.
 The specification's model_agreement row holds the two SFDRs within 3 dB at
-every corner. In the sign-off run at 65fc71b it reads 5.45, 6.43, 2.04 and
-4.58 dB at tt, ss_hot, ss_cold and ff_cold. At tt and ss_hot the whole
-circuit removes in hold part of the second-order charge that the sampling
-edge leaves, with a top-plate common mode that moves with the square of the
+every corner. In the sign-off run at 325652d it reads 1.25, 0.64, 2.03 and
+0.69 dB at tt, ss_hot, ss_cold and ff_cold, and is met. The whole circuit
+removes in hold part of the second-order charge that the sampling edge
+leaves, with a top-plate common mode that moves with the square of the
 input, which neither block fixture reproduces (URBOS design notes,
-section 5.9). The model's noise parameter holds the top plates' kT/C alone,
+section 5.9); with the present OTA this no longer shows as a difference.
+The model's noise parameter holds the top plates' kT/C alone,
 so the long records' SNDR with noise on reads high. The model's figures and
 the long records of the long-record report are model figures.
 
@@ -537,7 +554,8 @@ listed in the following table.
 ================
 
 CI builds the sizes, the layout and the model, runs the unit tests, and runs
-`signoff run` on signoff/urbos.toml and signoff/sh_core.toml. Only SIGNOFF
+`signoff run` on signoff/urbos.toml, signoff/fast_hot.toml and
+signoff/sh_core.toml. Only SIGNOFF
 PASS is signed off. The open items, with their reasons, are printed from
 signoff/pending at the end of every run. Two planted circuit faults and one
 layout fault are judged in the same runs. The crossings of the ranges are

@@ -5,13 +5,15 @@
 """Write doc/datasheet_results.rst from the runs that made the figures.
 
 Usage: python3 doc/datasheet_tables.py --revision REV [--extracted FOLDER]
-       [--schematic FOLDER] [--records FOLDER] > doc/datasheet_results.rst
+       [--schematic FOLDER] [--records FOLDER] [--fast-hot FOLDER]
+       > doc/datasheet_results.rst
 """
 
 import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -82,16 +84,25 @@ def records(folder):
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
-def conditions(row):
+# The stimulus of a bench, where the row's own description leaves it open
+STIMULUS = {
+    "settling": "steps of 0.1 to 1.7 V, 1.7 to 0.1 V and 0.1 to 1.1 V input, each after eight "
+                "periods of steady sampling, settled value from a 1 us hold",
+}
+
+
+def conditions(row, all_corners="four corners"):
     parts = []
     corners = row.get("corners")
-    # Rows with samples are run at the typical corner alone.
+    # Rows with samples are run at the typical corner alone, unless they name their corners.
     if "samples" in row:
-        parts.append(f"tt, {row['samples']} mismatch samples")
+        parts.append(f"{', '.join(corners) if corners else 'tt'}, {row['samples']} mismatch samples")
     else:
-        parts.append("tt" if corners == ["tt"] else "four corners" if not corners else ", ".join(corners))
+        parts.append("tt" if corners == ["tt"] else all_corners if not corners else ", ".join(corners))
     for name, setting in row.get("at", {}).items():
         parts.append(f"{name} {', '.join(str(item) for item in setting)}")
+    if row["name"] in STIMULUS:
+        parts.append(STIMULUS[row["name"]])
     return ", ".join(parts)
 
 
@@ -105,17 +116,17 @@ def list_table(header, body, widths):
     return "\n".join(lines) + "\n"
 
 
-def transistor_table(folder, run):
+def transistor_table(folder, run, rows=None, all_corners="four corners"):
     measured = values(folder)
     body = []
-    for row in results_table.rows():
+    for row in rows if rows is not None else results_table.rows():
         found = measured.get(row["name"], [])
         picked = results_table.worst(row, found)
         if row["name"] == "model_agreement":
             continue
         value = f"{picked[1]:.4g} {row.get('unit', '')}".strip() if picked else "not measured"
         where = picked[0] if picked else "-"
-        body.append([row["about"], conditions(row),
+        body.append([row["about"], conditions(row, all_corners),
                      f"{results_table.limit_text(row)} {row.get('unit', '')}".strip(),
                      value, where, results_table.status(row, picked[1] if picked else None), run])
     return list_table(["Parameter", "Conditions", "Limit", "Worst", "Corner", "Status", "Run"], body,
@@ -179,6 +190,8 @@ def main():
     parser.add_argument("--schematic", default=str(ROOT / "build" / "signoff" / "urbos_schematic"),
                         help='folder of `make schematic`, or "none" where that run was not made')
     parser.add_argument("--records", default=str(ROOT / "build" / "model" / "records"))
+    parser.add_argument("--fast-hot", default=str(ROOT / "build" / "signoff" / "fast_hot"),
+                        help="folder of the run of signoff/fast_hot.toml")
     args = parser.parse_args()
 
     extracted_run = f"sign-off run at {args.revision}"
@@ -189,6 +202,10 @@ def main():
         schematic = transistor_table(args.schematic, schematic_run) if with_schematic else None
         model = model_table(args.extracted, args.schematic if with_schematic else None, args.records,
                             extracted_run, schematic_run)
+        with open(ROOT / "signoff" / "fast_hot.toml", "rb") as handle:
+            fast_hot_rows = tomllib.load(handle).get("spec", [])
+        fast_hot = transistor_table(args.fast_hot, f"sign-off run of fast_hot at {args.revision}",
+                                    fast_hot_rows, "ff_hot_low_supply, ff_hot_high_supply")
     except (TableError, KeyError, ValueError) as error:
         sys.stderr.write(f"datasheet_tables: {error}\n")
         return 1
@@ -199,6 +216,11 @@ def main():
     print("The following table gives every row on transistors with sh_core extracted from its "
           "layout and the other blocks as schematics (`signoff run signoff/urbos.toml`).\n")
     print(extracted)
+    print("Fast and hot\n------------\n")
+    print("The sign-off corners hold no fast and hot corner, so the following table gives the rows of "
+          "`signoff run signoff/fast_hot.toml` at ff, 85 C, fast passives, 1.71 and 1.89 V, with sh_core "
+          "extracted and the other blocks as schematics.\n")
+    print(fast_hot)
     print("Schematic core\n--------------\n")
     if schematic:
         print("The following table gives the same rows with the core's schematic "

@@ -195,7 +195,7 @@ phase-1 clocks reached the switches 0.9 ns after the bottom-plate short
 opened, and the input boosters needed another 0.8 to 1.8 ns to lift the gate
 0.5 V above the switch, most at 1.65 V input. A block deck of one booster
 with its switch and ideal clocks (schematic) showed why at ss_cold. XMTG
-(6 um, its |Vgs| near vdd before top moves) charged the gate at about
+(6 um, its \|Vgs\| near vdd before top moves) charged the gate at about
 0.9 V/ns, and XMIN conducted only once the gate cleared bot by its
 threshold, while the 750 fF XCBH held bot low. In that deck the turn-on at
 1.65 V fell from 1.96 ns to 0.21 ns after the clock edge with the following
@@ -310,7 +310,7 @@ for the output common mode and 80 mV for the X common mode.
 --------------
 
 The first cut of the resized OTA left the input pair in triode at ss_hot
-(Vds 0.13 V), because the L 1 cascodes need a larger |Vgs| than the pair.
+(Vds 0.13 V), because the L 1 cascodes need a larger \|Vgs\| than the pair.
 vbc was lowered to 0.15 V and the cascodes widened to 550 um, which leaves
 the pair 0.28 to 0.31 V over the corners. L 0.5 cascodes gave 74.5 dB at
 mid-swing, so the cascodes and the second-stage drivers use L 1. With the
@@ -699,11 +699,11 @@ At ff and 85 C (fast pairing of the passives, 1.71 and 1.89 V) the gain
 bench read -0.8158 to -0.6593 % over 20 samples and the settling bench
 0.9208 mV at 1.89 V (signoff run of signoff/fast_hot.toml on 42acf3d,
 extracted core). The loop's DC gain was 45.2 and 45.7 dB there against
-60.8 dB at tt. With the pair's bulk on its tail its |Vth| fell to 0.21 V,
+60.8 dB at tt. With the pair's bulk on its tail its \|Vth\| fell to 0.21 V,
 so the pair and cascode shared 0.39 V, less than their saturation voltages
 (0.28 and 0.21 V): the cascode on the fixed vbc sat at 0.09 V of Vds and
 the pair at the edge of saturation. The pair's bulk now sits on vdd, and
-the body effect adds 0.18 V to |Vth| there and 0.08 V at ss_cold, where the
+the body effect adds 0.18 V to \|Vth\| there and 0.08 V at ss_cold, where the
 tail keeps 0.32 V. A longer XRC then raised the gain only to 54.4 and 55.8
 dB, because the mirror current into poly gave vbc 0.23 to 0.25 V at the
 fast corners, where the window that keeps both devices saturated lay at

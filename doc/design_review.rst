@@ -42,7 +42,8 @@ built yet and stands in signoff/pending.
        against a real 2.2 mV.
      - serious
      - The settling bench stops its clock for a 1 us hold after the step
-       sample and takes the settled value at its end, in both directions.
+       sample and takes the settled value at its end, in both directions;
+       each step follows eight periods of steady sampling.
      - row settling
    * - R3
      - ss_hot at 58 degrees. The two-pole envelope leaves 8.2 mV after
@@ -55,7 +56,7 @@ built yet and stands in signoff/pending.
      - ff_cold, 1.89 V, 1.7 V input. A rule on any two terminals flags the
        boosted gate, and the gate pull-down cascode sees 2.3 V.
      - serious
-     - The stress rule is per terminal pair, |Vgb| only while off. The
+     - The stress rule is per terminal pair, \|Vgb\| only while off. The
        cascode is an nfet_g5v0d10v5, and the noise bench shows it adds no
        negative term.
      - row switch_stress (stress bench), noise bench
@@ -322,3 +323,8 @@ coverage.
    * - Second review: on a fresh machine make signoff needed make setup
      - make signoff, make test and the tables install the Python packages
      - .ci/run on a clean clone with an empty HOME
+   * - Fast and hot review: the step down followed a long hold; the
+       datasheet said every row is met and gave no supply ramp time
+     - settling steps after steady sampling; the datasheet names the
+       corners judged, the noise miss and a 1 us ramp
+     - row settling; figures read against the sign-off run at 325652d

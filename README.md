@@ -42,53 +42,67 @@ its last column.
 
 | Row | Limit | Worst | Corner | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typical | at most 16 mV | 0.7644 | tt | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| function | at most 16 mV | 1.098 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| settling | at most 0.75 mV | 0.0594 | tt | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| sfdr | at least 64 dB | 78.18 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| sfdr_stretch | at least 70 dB | 78.18 | ss_cold | stretch, met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| noise | at most 250 uV | 227.9 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| offset_trimmed | at most 1 mV | 0.4639 | tt sample 8 | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| offset_untrimmed | reported mV | 10.72 | tt sample 4 | reported | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| offset_drift | at most 1.5 mV | 0.7543 | tt sample 10 | stretch, met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| trim_range | at least 4 codes | 18 | tt sample 4 | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| gain_error | at least -0.5, at most 0.5 % | -0.0661 | tt sample 5 | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| phase_margin | at least 55 deg | 67.12 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| cm_phase_margin | at least 45 deg | 96.24 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| startup | at most 16 mV | 6.349 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| power | at most 6.5 mW | 4.42 | tt | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| model_agreement | at most 3 dB | 9.654 | ss_hot | not met | model figure, parameters from block runs, compared with the whole circuit (extracted sh_core, other blocks schematic) | signoff run at 0bd2585 |
-| x_common_mode | at most 100 mV | 64.26 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| output_common_mode | at most 30 mV | 12.43 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| switch_stress | at most 1.98 V | 1.967 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| junction_forward_bias | at most 0.4 V | 0.3847 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| cm_gain_margin | at least 10 dB | 31.89 | ss_hot | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| trim_end_phase_margin | at least 55 deg | 68.23 | tt code=0 | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| clock_gap_min | at least 0.4 ns | 0.4919 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| clock_gap_max | at most 1.2 ns | 1.11 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| early_phase_lead | at least 0.3 ns | 0.7746 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| hold_window | at least 22 ns | 22.34 | ss_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| boosted_gate_settling | at most 1 mV | 0.2371 | ff_cold | met | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
-| phi2_fall_after_clk | reported ns | 0.417 | ss_hot | reported | extracted sh_core, other blocks schematic | signoff run at 0bd2585 |
+| function_typical | at most 16 mV | 0.8008 | tt | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| function | at most 16 mV | 0.9119 | ff_cold | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| settling | at most 0.75 mV | 0.1232 | ss_hot | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| sfdr | at least 64 dB | 76.94 | ss_hot | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| sfdr_stretch | at least 70 dB | 76.94 | ss_hot | stretch, met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| noise | at most 250 uV | 237 | ss_hot | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| offset_trimmed | at most 1 mV | 0.4326 | tt sample 18 | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| offset_untrimmed | reported mV | 10.69 | tt sample 4 | reported | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| offset_drift | at most 1.5 mV | 0.7452 | tt sample 10 | stretch, met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| trim_range | at least 4 codes | 18 | tt sample 4 | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| gain_error | at least -0.5, at most 0.5 % | -0.0739 | tt sample 5 | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| phase_margin | at least 55 deg | 66.86 | ff_cold | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| cm_phase_margin | at least 45 deg | 96.97 | ff_cold | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| startup | at most 16 mV | 6.555 | ss_cold | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| power | at most 6.5 mW | 4.427 | tt | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| model_agreement | at most 3 dB | 2.026 | ss_cold | met | model figure, parameters from block runs, compared with the whole circuit (extracted sh_core, other blocks schematic) | sign-off run at 325652d |
+| x_common_mode | at most 100 mV | 66.35 | ff_cold | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| output_common_mode | at most 30 mV | 11.82 | ss_cold | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| switch_stress | at most 1.98 V | 1.967 | ff_cold | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| junction_forward_bias | at most 0.4 V | 0.3847 | ss_cold | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| cm_gain_margin | at least 10 dB | 31.89 | ss_hot | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| trim_end_phase_margin | at least 55 deg | 68.26 | tt code=0 | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| clock_gap_min | at least 0.4 ns | 0.4923 | ff_cold | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| clock_gap_max | at most 1.2 ns | 1.11 | ss_cold | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| early_phase_lead | at least 0.3 ns | 0.7746 | ff_cold | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| hold_window | at least 22 ns | 22.34 | ss_cold | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| boosted_gate_settling | at most 1 mV | 0.2277 | tt | met | extracted sh_core, other blocks schematic | sign-off run at 325652d |
+| phi2_fall_after_clk | reported ns | 0.4171 | ss_hot | reported | extracted sh_core, other blocks schematic | sign-off run at 325652d |
 
 The rows switch_stress, junction_forward_bias, x_common_mode,
 output_common_mode, cm_gain_margin, trim_end_phase_margin and the timing
 rows (clock_gap_min to phi2_fall_after_clk) are the project's own. The
 datasheet (doc/datasheet.rst) gives the same rows with the model's figures.
 Rows that are not met stand in signoff/pending with their figure and
-reason, so the run ends in SIGNOFF OPEN, not PASS. Every row is met at the
-four corners and the 20 samples except model_agreement, which reads
-0.694 to 9.654 dB against 3 dB (worst at ss_hot) since the model takes its
-parameters from block runs (section 5). The noise row reads 216.0, 227.9,
-177.4 and 198.3 uV at tt, ss_hot, ss_cold and ff_cold against 250 uV. The
-stretch row offset_drift is met (0.7543 mV at worst) since the trim unit
-comes from a replica of the input stage (URBOS design notes, section 2.9).
+reason. The settling row's figure is the worst of three steps (0.1 to
+1.7 V, 1.7 to 0.1 V and 0.1 to 1.1 V), each after eight periods of steady
+sampling, against the value settled at the end of a 1 us hold.
 
-signoff/fast_hot.toml judges the gain error over 20 samples, settling,
-noise and the loop's margins at ff, 85 C, 1.71 and 1.89 V on the extracted
-core. In the clean-clone CI run of 0bd2585 every row there was met except
-noise, which reads 256.94 and 258.62 uV at 1.89 and 1.71 V against 250 uV
-and stands in signoff/pending (URBOS design notes, section 2.12).
+The rows were judged at these corners, all with the core extracted:
+
+- signoff/urbos.toml, the four sign-off corners and the 20 mismatch samples
+  at tt: every row is met. model_agreement reads 1.248, 0.644, 2.026 and
+  0.692 dB at tt, ss_hot, ss_cold and ff_cold (section 5). The noise row
+  reads 224.7, 237.0, 184.2 and 206.6 uV. The stretch row offset_drift is
+  met (0.7452 mV at worst) since the trim unit comes from a replica of the
+  input stage (URBOS design notes, section 2.9). The run ends in SIGNOFF
+  OPEN, not PASS, because one planted fault is no longer caught (the
+  listed miss urbos:faults:bypass_nulling_resistors).
+- signoff/fast_hot.toml, ff at 85 C with the fast passives at 1.71 and
+  1.89 V: gain error over 20 mismatch samples at each (-0.2718 % at worst),
+  settling (0.1331 mV), phase margin (67.33 deg) and common-mode phase
+  margin (95.69 deg) are met, and the sfdr bench, run at both corners
+  through a copy of the configuration with that bench added (`signoff sim`
+  on 325652d), reads 90.28 and 90.66 dB at 1.71 and 1.89 V. The noise
+  estimate misses: 268.43 uV at
+  1.89 V and 270.24 uV at 1.71 V against 250 uV, so the front end does not
+  meet its noise row with fast transistors at 85 C. The miss stands in
+  signoff/pending (URBOS design notes, section 2.12).
+- The crossings of section 4 (schematic core, outside CI) add noise misses
+  at ff, 85 C, 1.71 V and at ss, 85 C with the low passives, and a stress
+  miss at ss, 1.89 V, -40 C.
 
 The sfdr bench also prints the CPU time of one clock period of the whole
 circuit (cpu_s_per_period). In the clean-clone CI run of b6ae976, with the
@@ -130,8 +144,8 @@ The noise and stress benches were run again at every crossing on 8f22699,
 with the quiet OTA and the booster well switches (schematic core,
 doc/crossings.rst, section 5). After the fast and hot repair the benches
 were run at ff_hot_low_supply and the noise bench at ss_hot_low_passives on
-0bd2585 (doc/crossings.rst, section 6). Noise misses at both, 261.13 and
-263.92 uV against 250 uV, and every other row holds at ff_hot_low_supply.
+325652d (doc/crossings.rst, section 6). Noise misses at both, 272.89 and
+275.37 uV against 250 uV, and every other row holds at ff_hot_low_supply.
 At ss with 1.89 V and -40 C the stress bench reads 1.9835 V on a clock
 generator nfet in the supply ramp and 0.411 V of forward bias in the output
 reset's booster (on 8f22699). These items stand in signoff/pending.
@@ -157,35 +171,35 @@ feedback factor, loop, slew and slow tail from the OTA, CMFB, bias and trim
 DAC on the core's capacitors with ideal switches (benches/model_ota.sp). The
 whole circuit is run only for the comparison, the sfdr bench's record on the
 model and on the transistors. The following table gives the sign-off run at
-65fc71b, with sh_core extracted. These are model figures beside the
+325652d, with sh_core extracted. These are model figures beside the
 transistors' SFDR.
 
 | Corner | Transistors | Model | Difference | OTA crossover | Bench wall time |
 |---|---|---|---|---|---|
-| tt | 93.08 dB | 87.63 dB | 5.45 dB | 56.44 MHz | 453 s |
-| ss_hot | 86.78 dB | 80.35 dB | 6.43 dB | 44.29 MHz | 477 s |
-| ss_cold | 77.57 dB | 79.61 dB | 2.04 dB | 60.49 MHz | 455 s |
-| ff_cold | 91.71 dB | 96.30 dB | 4.58 dB | 71.92 MHz | 494 s |
+| tt | 86.54 dB | 85.30 dB | 1.25 dB | 61.19 MHz | 529 s |
+| ss_hot | 76.94 dB | 76.30 dB | 0.64 dB | 49.14 MHz | 500 s |
+| ss_cold | 77.02 dB | 79.04 dB | 2.03 dB | 63.35 MHz | 534 s |
+| ff_cold | 97.99 dB | 97.30 dB | 0.69 dB | 78.88 MHz | 537 s |
 
-The row misses at tt, ss_hot and ff_cold. The whole circuit removes in hold part of
-the second-order charge that the sampling edge leaves on the plates, with a
-top-plate common mode that moves with the square of the input, and neither
-block fixture reproduces it, because each replaces the other half by an
-ideal part (URBOS design notes, section 5.9). At ff_cold the model reads
-4.6 dB above the transistors, and what it lacks there was not separated.
-The miss stands in signoff/pending. With the core's schematic the bench (signoff sim on the
-tree of 94254d5 with the new bench) read 4.58, 5.12, 0.75 and 1.60 dB at
-tt, ss_hot, ss_cold and ff_cold. The model's noise parameter now holds the
-top plates' kT/C alone, so the long records with noise on under-count the
-noise.
+The row is met at every corner. With the core's schematic the bench
+(signoff sim of signoff/schematic/urbos_schematic.toml on 1734fd2, the same
+circuit) read 1.50, 0.77, 0.20 and 0.41 dB at tt, ss_hot, ss_cold and
+ff_cold. The whole circuit removes in hold part of the second-order charge
+that the sampling edge leaves on the plates, with a top-plate common mode
+that moves with the square of the input, and neither block fixture
+reproduces it (URBOS design notes, section 5.9); since the first stage's
+headroom repair the transistors' SFDR lies near the model's, so this no
+longer shows as a difference, but the mechanism has not been shown to be
+gone. The model's noise parameter holds the top plates' kT/C alone, so the
+long records with noise on under-count the noise.
 
 `make records` runs the 4096-point spectra and the input-frequency and
 amplitude sweeps on the model with the parameters of the last whole sign-off
 run, and doc/long_records.rst records them (model figures). `make
 fault-model` runs the model bench at tt with the planted Miller fault below.
-On 65fc71b the OTA block run then gave a crossover of 27.91 MHz and a slew
-rate of 83.9 V/us, and the model's SFDR fell to 52.15 dB while the
-transistors' fell to 55.08 dB, 2.94 dB apart.
+On 325652d the OTA block run then gave a crossover of 29.57 MHz and a slew
+rate of 86 V/us, and the model's SFDR fell to 53.94 dB while the
+transistors' fell to 57.25 dB, 3.31 dB apart.
 
 ## 6 Building and testing
 
