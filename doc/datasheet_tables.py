@@ -203,9 +203,10 @@ def main():
         model = model_table(args.extracted, args.schematic if with_schematic else None, args.records,
                             extracted_run, schematic_run)
         with open(ROOT / "signoff" / "fast_hot.toml", "rb") as handle:
-            fast_hot_rows = tomllib.load(handle).get("spec", [])
+            fast_hot_config = tomllib.load(handle)
         fast_hot = transistor_table(args.fast_hot, f"sign-off run of fast_hot at {args.revision}",
-                                    fast_hot_rows, "ff_hot_low_supply, ff_hot_high_supply")
+                                    fast_hot_config["spec"],
+                                    ", ".join(corner["name"] for corner in fast_hot_config["corner"]))
     except (TableError, KeyError, ValueError) as error:
         sys.stderr.write(f"datasheet_tables: {error}\n")
         return 1

@@ -80,25 +80,25 @@ reason. The settling row's figure is the worst of three steps (0.1 to
 1.7 V, 1.7 to 0.1 V and 0.1 to 1.1 V), each after eight periods of steady
 sampling, against the value settled at the end of a 1 us hold.
 
-The rows were judged at these corners, all with the core extracted:
+The rows were judged at these corners:
 
-- signoff/urbos.toml, the four sign-off corners and the 20 mismatch samples
-  at tt: every row is met. model_agreement reads 1.248, 0.644, 2.026 and
+- signoff/urbos.toml, core extracted, the four sign-off corners and the 20
+  mismatch samples at tt: every row is met. model_agreement reads 1.248, 0.644, 2.026 and
   0.692 dB at tt, ss_hot, ss_cold and ff_cold (section 5). The noise row
   reads 224.7, 237.0, 184.2 and 206.6 uV. The stretch row offset_drift is
   met (0.7452 mV at worst) since the trim unit comes from a replica of the
   input stage (URBOS design notes, section 2.9). The run ends in SIGNOFF
   OPEN, not PASS, because one planted fault is no longer caught (the
   listed miss urbos:faults:bypass_nulling_resistors).
-- signoff/fast_hot.toml, ff at 85 C with the fast passives at 1.71 and
-  1.89 V: gain error over 20 mismatch samples at each (-0.2718 % at worst),
+- signoff/fast_hot.toml, core extracted, ff at 85 C with the fast passives
+  at 1.71 and 1.89 V: gain error over 20 mismatch samples at each (-0.2718 % at worst),
   settling (0.1331 mV), phase margin (67.33 deg) and common-mode phase
   margin (95.69 deg) are met, and the sfdr bench, run at both corners
   through a copy of the configuration with that bench added (`signoff sim`
   on 325652d), reads 90.28 and 90.66 dB at 1.71 and 1.89 V. The noise
-  estimate misses: 268.43 uV at
-  1.89 V and 270.24 uV at 1.71 V against 250 uV, so the front end does not
-  meet its noise row with fast transistors at 85 C. The miss stands in
+  estimate misses: 268.43 uV at 1.89 V and 270.24 uV at 1.71 V against
+  250 uV, so the front end does not meet its noise row with fast
+  transistors at 85 C. The miss stands in
   signoff/pending (URBOS design notes, section 2.12).
 - The crossings of section 4 (schematic core, outside CI) add noise misses
   at ff, 85 C, 1.71 V and at ss, 85 C with the low passives, and a stress
