@@ -810,6 +810,16 @@ the bench stopped on its own 5 mV check. Each driven gate's feed is now
 raised by its leakage drop until the gate sits at its pre-run level, and
 the check stays.
 
+3.6 Settling step down taken from a long hold
+---------------------------------------------
+
+The settling bench stepped 1.7 to 0.1 V two periods after a 1 us hold of
+1.7 V, so the step began from a settled state and not from the periodic
+state of steady sampling, which leaves more of the previous sample behind.
+Each step now follows eight periods of steady sampling. In the sign-off
+run at 325652d the worst step reads 0.1232 mV at ss_hot (0.1331 mV at ff,
+85 C, 1.89 V) against 0.75 mV.
+
 4. Layout of the core
 =====================
 
